@@ -1,0 +1,47 @@
+arlight link bench
+* ----------------------------------------------------------------------
+* link.sp  PRBS-7 Manchester at 10 Mb/s through both ranges
+* ----------------------------------------------------------------------
+.param iamb=0
+.include ../cells/arlight_core.spice
+.include ../cells/arlight.spice
+.include world.inc
+.include link_stream.inc
+
+* ----------------------------------------------------------------------
+* stream amplitudes
+* ----------------------------------------------------------------------
+* 0.5 Vpp at OUT in each range. The data source has zero mean and the DC
+* source carries ambient plus the stream's mean, so the operating point is
+* already the settled one.
+.param ipp_high=25u
+.param ipp_low=250u
+
+vdd   vdd   0 {vdd}
+vref  vrefs 0 {vdd/2}
+vhigh rngh  0 {vdd}
+vlow  rngl  0 0
+xdata stream 0 link_stream
+
+* high range
+xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
+xrxh vdd 0 inh outh vrefh ibh rangeh arlight
+iph  pdkh pdah dc {iamb + ipp_high/2}
+gdh  pdkh pdah stream 0 {ipp_high/2}
+
+* low range
+xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
+xrxl vdd 0 inl outl vrefl ibl rangel arlight
+ipl  pdkl pdal dc {iamb + ipp_low/2}
+gdl  pdkl pdal stream 0 {ipp_low/2}
+
+.control
+set num_threads=1
+save v(outh) v(vrefh) v(outl) v(vrefl)
+tran 0.25n 25.7u 0 0.25n
+set wr_singlescale
+set wr_vecnames
+wrdata link_high.txt v(outh) v(vrefh)
+wrdata link_low.txt v(outl) v(vrefl)
+.endc
+.end

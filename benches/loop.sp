@@ -1,0 +1,51 @@
+arlight loop bench
+* ----------------------------------------------------------------------
+* loop.sp  cancellation loop gain and phase margin, both ranges
+* ----------------------------------------------------------------------
+.param iamb=5u
+.include ../cells/arlight_core.spice
+.include world.inc
+
+* The receiver is built from its blocks here, as in arlight.spice, so that
+* a voltage probe can stand between OUT and the loop's sense input.
+.subckt rx_probed VDD VSS IN OUT VREF IBIAS RANGE SENSE
+xbias VDD VSS IBIAS iamp iloopn iloopp arlight_bias
+xcore VDD VSS IN OUT VREF iamp RANGE arlight_core
+xloop VDD VSS IN SENSE VREF iloopn iloopp RANGE arlight_loop
+CW1 IN   VSS 15f
+CW2 OUT  VSS 20f
+CW3 VREF VSS 10f
+.ends rx_probed
+
+vdd   vdd   0 {vdd}
+vref  vrefs 0 {vdd/2}
+vhigh rngh  0 {vdd}
+vlow  rngl  0 0
+
+xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
+xrxh vdd 0 inh outh vrefh ibh rangeh senseh rx_probed
+iph  pdkh pdah dc {iamb}
+vph  senseh outh dc 0 ac 1
+
+xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
+xrxl vdd 0 inl outl vrefl ibl rangel sensel rx_probed
+ipl  pdkl pdal dc {iamb}
+vpl  sensel outl dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 40 10 100meg
+
+* T = -v(OUT)/v(SENSE) for a series voltage probe into a high-impedance input
+foreach side h l
+  let loopgain = -v(out$side)/v(sense$side)
+  let gain_db = db(loopgain)
+  let phase_deg = 180/pi*cph(loopgain)
+  meas ac fu_$side when gain_db=0 fall=1
+  let crossover = fu_$side
+  meas ac ph_$side find phase_deg at=$&crossover
+  let pm = 180 + ph_$side
+  echo "pm_deg = $&pm"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+arlight noise bench
+* ----------------------------------------------------------------------
+* noise.sp  input-referred noise, high range, 10 kHz to 15 MHz
+* ----------------------------------------------------------------------
+.param iamb=50u
+.include ../cells/arlight_core.spice
+.include ../cells/arlight.spice
+.include world.inc
+
+vdd   vdd   0 {vdd}
+vref  vrefs 0 {vdd/2}
+vhigh rngh  0 {vdd}
+
+xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
+xrxh vdd 0 inh outh vrefh ibh rangeh arlight
+
+* The photocurrent source is ideal, so its shot noise stays out of the total.
+iph  pdkh pdah dc {iamb} ac 1
+
+.control
+set num_threads=1
+noise v(outh) iph dec 50 10k 15meg 1
+setplot noise2
+let irn = inoise_total*1e9
+echo "irn_na = $&irn"
+.endc
+.end

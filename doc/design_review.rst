@@ -1,0 +1,135 @@
+=====================
+arlight design review
+=====================
+
+1 Scope
+=======
+
+The plan of the receiver was reviewed before any circuit existed, from the
+specification and the plan alone, by working concrete cases through it at the
+worst corners. A second reading of the plan added cases 12 and 13. Every fix
+below is in the first circuit. The last column names the bench, row or run
+that shows the fix.
+
+2 Findings
+==========
+
+The findings, their severity and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A fixed 50 uA pp drive in the distortion bench made the swing follow
+       the feedback resistor's corner, so the swing row failed at the fast
+       and typical cold corners whatever the amplifier did, and drove OUT
+       past its headroom at ss_hot.
+     - high
+     - The drive is set at each corner from the measured transimpedance at
+       1 MHz for 1.0 Vpp. The swing is the largest output at 1% THD from a
+       short amplitude search.
+     - thd bench, rows swing and thd
+   * - 2
+     - Range switches at VDD/2 have no overdrive at ss_cold and 1.62 V, so the
+       2 kOhm path needed an enormous switch and the 20 kOhm switch opened as
+       OUT swung.
+     - high
+     - Both feedback switches sit on the IN side, at VREF. They are native
+       3.3 V NMOS devices with the gate at VDD or VSS, and the low-range
+       switch is ten copies of the high-range one.
+     - ac bench (zt_step, zt_low) and thd bench at ss_cold
+   * - 3
+     - A 0.3 pF high-range feedback capacitor gave 20% overshoot, and a
+       maximally flat 0.5 pF left too little bandwidth at ss_hot.
+     - high
+     - The high-range capacitor is near 0.45 pF, with GBW near 200 MHz at tt,
+       and IN carries at most 0.7 pF beyond the photodiode.
+     - step and ac benches, rows tia_stability and bandwidth
+   * - 4
+     - One integrator frequency could not meet the low-range 120 Hz row at
+       ss_hot without pushing the high-range crossover too high.
+     - high
+     - RANGE switches part of the integrating capacitor out at its grounded
+       plate, for about 20 kHz in the high range and 60 kHz in the low range.
+     - ripple and loop benches, noise row
+   * - 5
+     - The link bench counted errors while the loop was still acquiring, and
+       its operating point lacked the stream's mean.
+     - high
+     - The data source has zero mean, the DC source carries ambient plus the
+       mean, and one PRBS-7 period of preamble precedes one counted period.
+       Acquisition from the dark is its own bench.
+     - link bench, rows link_typical and link; powerup bench
+   * - 6
+     - A model fitted to the receiver's own ac run agrees with it by
+       construction.
+     - medium
+     - The model takes open-loop block figures and computes the closed loop
+       itself.
+     - model_bandwidth row (model not built yet, on the pending list)
+   * - 7
+     - The noise budget's loop term assumed a crossover under 70 kHz, while
+       the plan's loop reached 88 to 180 kHz in the high range.
+     - medium
+     - With the switched integrating capacitor the high-range crossover stays
+       at or under about 105 kHz.
+     - noise row at every corner
+   * - 8
+     - At 50 uA the loop removes part of a step within a few hundred
+       nanoseconds, so overshoot taken against the end of a long window reads
+       high.
+     - medium
+     - The overshoot is taken against the plateau within 100 ns of the edge,
+       with the droop fitted out.
+     - step bench at 0 and 50 uA
+   * - 9
+     - In the dark the OTA rests at its floor, where a sink sized for 300 uA
+       could leak enough to move OUT by up to 30 mV. The OTA's folding
+       sources were missing from the offset budget.
+     - medium
+     - The sink's dark leakage stays below 0.3 uA, and the offset budget
+       includes the folding sources.
+     - offset row, 30 samples
+   * - 10
+     - A supply-rejection bench with the photodiode on a quiet cathode source
+       misses the current that the photodiode injects, and a VREF that
+       follows VDD reads too well.
+     - low
+     - Ripple reaches the photodiode's cathode, and VREF does not follow it.
+     - psrr bench (stretch row)
+   * - 11
+     - Narrow resistor units would give a 0.4 dB sigma on the 20 dB step
+       from contact-head mismatch alone.
+     - low
+     - Resistor units are at least 2 um wide.
+     - a mismatch run of the ac bench outside CI
+   * - 12
+     - In the low range at 5 uA, ordinary offsets of the amplifier and the
+       OTA (one sigma each) ask for more current than the photocurrent, so
+       the sink turns off and 120 Hz ripple passes unattenuated. The ripple
+       bench had no mismatch.
+     - high
+     - In the low range a PMOS source feeds IN a fixed current of about
+       15 uA, so the sink always conducts.
+     - project row ripple_low_mismatch, 30 samples at tt and ss_hot
+   * - 13
+     - Sink leakage was budgeted at ss_hot, but subthreshold leakage is
+       worst on fast silicon at 125 C, and no corner is fast and hot.
+     - medium
+     - The 0.3 uA leakage budget is set at ff, 125 C and 1.98 V.
+     - project row offset_fast_hot, 30 samples in the dark
+
+3 Checked and found to hold
+===========================
+
+The amplifier tail and first-stage headroom at ss_cold, the sink's gate and
+drain headroom at 80 and 300 uA, the supply current, power-up with 50 uA of
+ambient (OUT saturates low and IN rises, but the loop's polarity holds), the
+transimpedance limits at every corner, and the CPU time of the longer link
+run were worked through on paper and found to hold.
