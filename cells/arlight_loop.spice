@@ -57,8 +57,8 @@ XMT4  t3   IBN  t4   VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16 
 XMT5  t4   IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * input pair
-* lvt nmos in weak inversion: at VREF = 0.81 V it still leaves 0.3 V for the
-* tail, where a pmos pair would leave the tail under 0.1 V at ss_cold.
+* lvt nmos in weak inversion leaves 0.3 V for the tail at VREF = 0.81 V.
+* A pmos pair would need more V_SG than the 0.81 V above VREF at ss_cold.
 * 0.2 uA each gives g_m near 5 uS, and 40 um2 keeps the pair's offset near 1 mV
 XMI1  FL   VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4  ad=2.9   as=2.9   pd=20.58  ps=20.58
 XMI2  FR   LP   TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4  ad=2.9   as=2.9   pd=20.58  ps=20.58
