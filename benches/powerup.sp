@@ -9,17 +9,17 @@ arlight powerup bench
 * ----------------------------------------------------------------------
 * power-up with 50 uA of ambient
 * ----------------------------------------------------------------------
-* VDD, VREF and IBIAS ramp together over 2 us; the ambient light is
-* already there.
+* VDD and VREF ramp together over 2 us. IBIAS and the ambient light are
+* already there, so the bias block must start from IBIAS alone.
 vddp  vddp  0 pwl(0 0 2u {vdd})
 vrefp vrefsp 0 pwl(0 0 2u {vdd/2})
 vlowp rnglp 0 0
 
-xwph  vddp 0 inph outph vrefph ibph rangeph pdkph pdaph vrefsp vddp rx_world ibias_start=0 ibias_ramp=2u
+xwph  vddp 0 inph outph vrefph ibph rangeph pdkph pdaph vrefsp vddp rx_world
 xrxph vddp 0 inph outph vrefph ibph rangeph arlight
 iphp  pdkph pdaph dc 50u
 
-xwpl  vddp 0 inpl outpl vrefpl ibpl rangepl pdkpl pdapl vrefsp rnglp rx_world ibias_start=0 ibias_ramp=2u
+xwpl  vddp 0 inpl outpl vrefpl ibpl rangepl pdkpl pdapl vrefsp rnglp rx_world
 xrxpl vddp 0 inpl outpl vrefpl ibpl rangepl arlight
 iplp  pdkpl pdapl dc 50u
 
@@ -44,10 +44,15 @@ set num_threads=1
 save v(outph) v(vrefph) v(outpl) v(vrefpl) v(outah) v(vrefah) v(outal) v(vrefal)
 tran 20n 400u 0 20n
 
-* settled once OUT stays within 30 mV of VREF
+* Settled once OUT stays within 30 mV of VREF. A run that ends outside the
+* band reports the whole run, so a receiver that never settles fails.
 foreach run ph pl ah al
   let error = abs(v(out$run) - v(vref$run))
-  meas tran settle_$run when error=0.03 cross=last
+  meas tran settle_$run when error=0.03 fall=last
+  meas tran final_$run find error at=400u
+  if final_$run ge 0.03
+    let settle_$run = 400u
+  end
 end
 let powerup_high = settle_ph*1e6
 let powerup_low  = settle_pl*1e6

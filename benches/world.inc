@@ -18,6 +18,9 @@ rload OUT VSS 10k noisy=0
 * pin drive
 rvref  VREF_SOURCE VREF  1k noisy=0
 rrange RANGE_LEVEL RANGE 1k noisy=0
-* IBIAS can ramp up with the supply in a power-up run
+* The IBIAS source cannot pull the pin above VDD, as a real mirror output
+* would not; the clamp stays reverse biased in normal operation.
 ibias  VDD IBIAS pwl(0 {10u*ibias_start} {ibias_ramp} 10u)
+dclamp IBIAS VDD compliance
+.model compliance d is=1e-15 n=1
 .ends rx_world
