@@ -5,17 +5,8 @@ arlight loop bench
 .param iamb=5u
 .include ../cells/arlight_core.spice
 .include world.inc
+.include probed.inc
 
-* The receiver is built from its blocks here, as in arlight.spice, so that
-* a voltage probe can stand between OUT and the loop's sense input.
-.subckt rx_probed VDD VSS IN OUT VREF IBIAS RANGE SENSE
-xbias VDD VSS IBIAS iamp iloopn iloopp arlight_bias
-xcore VDD VSS IN OUT VREF iamp RANGE arlight_core
-xloop VDD VSS IN SENSE VREF iloopn iloopp RANGE arlight_loop
-CW1 IN   VSS 15f
-CW2 OUT  VSS 20f
-CW3 VREF VSS 10f
-.ends rx_probed
 
 vdd   vdd   0 {vdd}
 vref  vrefs 0 {vdd/2}

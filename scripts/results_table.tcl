@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------
 # results_table.tcl  README results table from a sign-off run
 # ----------------------------------------------------------------------
-# usage: tclsh scripts/results_table.tcl SPEC_DIR README RUN_LABEL
-# SPEC_DIR holds signoff's table.md and values.csv. The README's table is
-# replaced between the two marker lines.
+# usage: tclsh scripts/results_table.tcl SPEC_DIR README RUN_LABEL TOML ...
+# SPEC_DIR holds signoff's table.md and values.csv. table.md names rows by
+# their description, so the TOML files that define the rows map each one
+# back to its name. The README's table is replaced between the marker lines.
 
 package require csv
 
@@ -34,10 +35,33 @@ proc cells {line} {
 # arguments
 # ----------------------------------------------------------------------
 
-if {[llength $argv] != 3} {
-    fail "usage: results_table.tcl SPEC_DIR README RUN_LABEL"
+if {[llength $argv] < 4} {
+    fail "usage: results_table.tcl SPEC_DIR README RUN_LABEL TOML ..."
 }
-lassign $argv spec_dir readme run_label
+set tomls [lassign $argv spec_dir readme run_label]
+
+# ----------------------------------------------------------------------
+# row names by description
+# ----------------------------------------------------------------------
+
+set names [dict create]
+foreach toml $tomls {
+    set in_spec 0
+    set name ""
+    foreach line [split [read_file $toml] "\n"] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set in_spec [expr {$line eq {[[spec]]}}]
+            set name ""
+        } elseif {$in_spec && [regexp {^name\s*=\s*"([^"]*)"} $line -> value]} {
+            set name $value
+        } elseif {$in_spec && [regexp {^about\s*=\s*"([^"]*)"} $line -> value]} {
+            if {$name eq ""} { fail "$toml: about before name in a spec row" }
+            dict set names $value $name
+        }
+    }
+}
+if {[dict size $names] == 0} { fail "no spec rows in $tomls" }
 
 # ----------------------------------------------------------------------
 # netlist source of each row
@@ -80,12 +104,14 @@ foreach line [lrange $lines 2 end] {
     if {[llength $row_cells] != [llength $columns]} { fail "table.md line '$line'" }
     foreach name $wanted { set value($name) [lindex $row_cells $position($name)] }
 
+    if {![dict exists $names $value(Row)]} { fail "no spec row is described as '$value(Row)'" }
+    set name [dict get $names $value(Row)]
     set from "not run"
-    if {[dict exists $sources $value(Row)]} {
-        set from [join [lsort -unique [dict get $sources $value(Row)]] ", "]
+    if {[dict exists $sources $name]} {
+        set from [join [lsort -unique [dict get $sources $name]] ", "]
     }
     set worst [string trim "$value(Worst) $value(Unit)"]
-    lappend table "| $value(Row) | $value(Limit) | $worst | $value(Where) | $from | $value(Status) |"
+    lappend table "| $name | $value(Limit) | $worst | $value(Where) | $from | $value(Status) |"
     incr count
 }
 if {$count == 0} { fail "table.md has no rows" }
