@@ -37,8 +37,10 @@ stream:
 	$(TCLSH) scripts/link_stream.tcl benches/link_stream.inc
 
 # results table from the last sign-off run
+RUN ?= the last signoff run of signoff/arlight.toml
 readme:
-	$(TCLSH) scripts/results_table.tcl build/signoff/arlight/spec/table.md README.md
+	$(TCLSH) scripts/results_table.tcl build/signoff/arlight/spec README.md "$(RUN)" \
+	  signoff/arlight.limits.toml signoff/arlight.toml
 
 clean:
 	rm -rf build

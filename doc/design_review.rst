@@ -7,8 +7,8 @@ arlight design review
 
 The plan of the receiver was reviewed before any circuit existed, from the
 specification and the plan alone, by working concrete cases through it at the
-worst corners. A second reading of the plan added cases 12 and 13. Every fix
-below is in the first circuit. The last column names the bench, row or run
+worst corners. A second reading of the plan added cases 12 and 13, which were
+then simulated. Every fix below is in the first circuit. The last column names the bench, row or run
 that shows the fix.
 
 2 Findings
@@ -110,26 +110,38 @@ The findings, their severity and their fixes are listed in the following table.
      - Resistor units are at least 2 um wide.
      - a mismatch run of the ac bench outside CI
    * - 12
-     - In the low range at 5 uA, ordinary offsets of the amplifier and the
-       OTA (one sigma each) ask for more current than the photocurrent, so
-       the sink turns off and 120 Hz ripple passes unattenuated. The ripple
-       bench had no mismatch.
+     - In the low range at 5 uA, the amplifier's and the OTA's offsets ask
+       for more current than the photocurrent, so the sink turns off and
+       120 Hz ripple passes. The ripple bench had no mismatch. With the
+       injection disabled in a copy, 30 samples at ss_hot gave 31.9 dB at
+       worst (ripple bench, 5 uA). This design's offsets are well under the
+       plan's 6 mV budget, so no sample turned the sink off, but the margin
+       was under 2 dB.
      - high
-     - In the low range a PMOS source feeds IN a fixed current of about
-       15 uA, so the sink always conducts.
+     - In the low range a PMOS source feeds IN a fixed 15 uA, so the sink
+       always conducts. The same 30 samples give 44.2 dB at worst.
      - project row ripple_low_mismatch, 30 samples at tt and ss_hot
    * - 13
-     - Sink leakage was budgeted at ss_hot, but subthreshold leakage is
-       worst on fast silicon at 125 C, and no corner is fast and hot.
+     - The sink's dark leakage was budgeted at ss_hot, but subthreshold
+       leakage is highest on fast silicon at 125 C, where no corner runs.
+       With the OTA at its floor the sink leaks 41 nA at ff, 1.98 V and
+       125 C against 25 nA at ss_hot (leak bench), so fast and hot is the
+       worst case, by 1.6 times rather than the tenfold of the first
+       estimate.
      - medium
-     - The 0.3 uA leakage budget is set at ff, 125 C and 1.98 V.
-     - project row offset_fast_hot, 30 samples in the dark
+     - The 0.3 uA leakage budget is held at ff, 1.98 V and 125 C, and the
+       dark offset is run there with mismatch.
+     - project rows sink_leakage and offset_fast_hot
 
 3 Checked and found to hold
 ===========================
 
-The amplifier tail and first-stage headroom at ss_cold, the sink's gate and
-drain headroom at 80 and 300 uA, the supply current, power-up with 50 uA of
-ambient (OUT saturates low and IN rises, but the loop's polarity holds), the
-transimpedance limits at every corner, and the CPU time of the longer link
-run were worked through on paper and found to hold.
+The first review worked these through on paper and found them to hold: the
+amplifier tail and first-stage headroom at ss_cold, the sink's gate and drain
+headroom at 80 and 300 uA, the supply current, power-up with 50 uA of ambient,
+the transimpedance limits at every corner, and the CPU time of the longer link
+run. The sign-off benches now exercise the headroom, supply current,
+power-up and transimpedance cases at every corner. The sink at 315 uA in the
+low range was run only in the loop's block benches while it was designed,
+where its gate needed 1.22 V at ss_cold. A whole sign-off run took 3 minutes
+on 8 cores (22 CPU minutes).

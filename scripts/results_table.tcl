@@ -102,16 +102,17 @@ foreach line [lrange $lines 2 end] {
     if {![string match "|*|" [string trim $line]]} { fail "table.md line '$line'" }
     set row_cells [cells $line]
     if {[llength $row_cells] != [llength $columns]} { fail "table.md line '$line'" }
-    foreach name $wanted { set value($name) [lindex $row_cells $position($name)] }
+    foreach name $wanted { set field($name) [lindex $row_cells $position($name)] }
 
-    if {![dict exists $names $value(Row)]} { fail "no spec row is described as '$value(Row)'" }
-    set name [dict get $names $value(Row)]
+    if {![dict exists $names $field(Row)]} { fail "no spec row is described as '$field(Row)'" }
+    set name [dict get $names $field(Row)]
     set from "not run"
     if {[dict exists $sources $name]} {
         set from [join [lsort -unique [dict get $sources $name]] ", "]
     }
-    set worst [string trim "$value(Worst) $value(Unit)"]
-    lappend table "| $name | $value(Limit) | $worst | $value(Where) | $from | $value(Status) |"
+    set worst $field(Worst)
+    if {$worst ne "" && $field(Unit) ne ""} { append worst " $field(Unit)" }
+    lappend table "| $name | $field(Limit) | $worst | $field(Where) | $from | $field(Status) |"
     incr count
 }
 if {$count == 0} { fail "table.md has no rows" }
