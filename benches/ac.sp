@@ -49,5 +49,10 @@ let bwh = fh/1e6
 let bwl = fl/1e6
 echo "bw_mhz = $&bwh"
 echo "bw_mhz = $&bwl"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata zt.txt vdb(outh) vdb(outl)
 .endc
 .end

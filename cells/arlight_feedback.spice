@@ -42,8 +42,10 @@ XSH   FH   RANGE  IN VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.9 as=2.9 pd
 
 XRL   OUT  FL   VSS sky130_fd_pr__res_high_po W=2 L=11.07
 
-* 1.46 pF, bottom plate on OUT
-XCL   FL   OUT  sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+* 2.2 pF, bottom plate on OUT
+* Sized at ss with low passives, where a small Miller capacitor lifts the
+* amplifier's GBW as the second pole drops. 1.46 pF gave 15% overshoot there.
+XCL   FL   OUT  sky130_fd_pr__cap_mim_m3_1 W=33 L=33
 
 * ten copies of the switch unit
 XSL1  FL   RANGEB IN VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -72,3 +72,16 @@ at the end of the search (25 ns in the low range at tt, link bench).
 An ideal 10 uA source on IBIAS with VDD at 0 V drove the pin to tens of volts
 and stopped the power-up run on a time step too small. The bench's IBIAS
 source now has a diode clamp to VDD, as any real mirror output would.
+
+## 9 Low-range overshoot at slow transistors with low passives
+
+The crossing runs (make crossings) put ss transistors at 1.62 V and 125 C
+with low resistors and capacitors. There the low range's small-signal step
+overshoot reached 15.4% against the 15% limit, and 13.7% at ff, 1.62 V and
+125 C with low passives. The low MIM corner shrinks the amplifier's Miller
+capacitor, which lifts its GBW, while the slow transistors lower its second
+pole, and the 1.46 pF feedback capacitor gave too little damping. The
+low-range feedback capacitor was raised to 2.2 pF (33 x 33 um), which puts
+the overshoot at 2.7% there and leaves at least 31 MHz of low-range
+bandwidth at the crossings. The crossing ss_hot_low_rc is kept as a corner
+of the sign-off configuration.
