@@ -39,7 +39,7 @@ stream:
 # results table from the last sign-off run
 RUN ?= the last signoff run of signoff/arlight.toml
 readme:
-	$(TCLSH) scripts/results_table.tcl build/signoff/arlight/spec README.md "$(RUN)" \
+	$(TCLSH) scripts/results_table.tcl build/signoff/arlight/spec README.md '$(RUN)' \
 	  signoff/arlight.limits.toml signoff/arlight.toml
 
 # datasheet plots from the tt runs of the ac and link benches

@@ -15,7 +15,7 @@ VREF.
 
 Every figure in this datasheet comes from the transistor-level schematic with
 estimated wire loads, from the sign-off run `signoff run signoff/arlight.toml`
-of 2026-12-21, unless another run is named. The core is not drawn yet.
+of commit 4f0c2ed on 2026-12-21, unless another run is named. The core is not drawn yet.
 
 ## 2 Operating conditions
 
@@ -40,8 +40,8 @@ given in the results table of the README.
 | Parameter                                   | High range | Low range |
 |---------------------------------------------|------------|-----------|
 | midband transimpedance at 1 MHz, 0 / 50 uA  | 86.3 / 86.5 dBOhm | 66.3 / 66.4 dBOhm |
-| -3 dB bandwidth, 0 / 50 uA                  | 24.2 / 23.6 MHz | 68.9 / 68.1 MHz |
-| small-signal step overshoot, 0 / 50 uA      | 3.7 / 3.6 % | 4.2 / 4.1 % |
+| -3 dB bandwidth, 0 / 50 uA                  | 24.2 / 23.6 MHz | 45.1 / 44.2 MHz |
+| small-signal step overshoot, 0 / 50 uA      | 3.7 / 3.6 % | 0.0 / 0.0 % |
 | input-referred noise, 10 kHz to 15 MHz, 0 / 50 uA | 4.9 / 10.6 nA rms | |
 | 120 Hz rejection, 5 / 50 uA                 | 48.0 / 55.1 dB | 48.9 / 53.8 dB |
 | cancellation loop phase margin, 5 / 50 uA   | 84.8 / 78.6 deg | 84.3 / 80.0 deg |
@@ -67,8 +67,9 @@ below. The stream is 0.5 Vpp at OUT in each range.
 
 ![Link waveform at tt](plots/link.png)
 
-Both plots are made by `make plots` from the tt runs of the ac and link
-benches, with scripts/plots.gp.
+Both plots were made by scripts/plots.gp from the tt runs of the ac and link
+benches in the sign-off run named in section 1, and `make plots` makes them
+again from fresh tt runs.
 
 ## 5 Operation
 
@@ -85,7 +86,7 @@ With no ambient light the sink is off in the high range and the OTA rests at
 its floor, where the sink leaks at most 41 nA (ff, 1.98 V, 125 C, leak
 bench). When light returns, the integrator slews up before the loop
 regulates, which sets the acquisition time. Below the loop's crossover
-(20 to 80 kHz in the high range) OUT follows the OTA's input noise, which is
+(21 to 85 kHz in the high range over the sign-off corners, loop bench) OUT follows the OTA's input noise, which is
 part of the input-referred noise figure.
 
 ### 5.3 Bias and power-up
