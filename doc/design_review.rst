@@ -113,13 +113,15 @@ The findings, their severity and their fixes are listed in the following table.
      - In the low range at 5 uA, the amplifier's and the OTA's offsets ask
        for more current than the photocurrent, so the sink turns off and
        120 Hz ripple passes. The ripple bench had no mismatch. With the
-       injection disabled in a copy, 30 samples at ss_hot gave 31.9 dB at
-       worst (ripple bench, 5 uA). This design's offsets are well under the
+       injection's switch held off in a copy, the ripple bench at 5 uA with
+       30 mismatch samples (signoff sim, outside CI) gave 31.9 dB at worst
+       at ss_hot. This design's offsets are well under the
        plan's 6 mV budget, so no sample turned the sink off, but the margin
        was under 2 dB.
      - high
      - In the low range a PMOS source feeds IN a fixed 15 uA, so the sink
-       always conducts. The same 30 samples give 44.2 dB at worst.
+       always conducts. The same 30 samples give 44.2 dB at worst in the
+       sign-off run.
      - project row ripple_low_mismatch, 30 samples at tt and ss_hot
    * - 13
      - The sink's dark leakage was budgeted at ss_hot, but subthreshold
