@@ -4,7 +4,6 @@
 * Photocurrent sources go from PDK to PDA in the deck. The cathode has its
 * own 0 V source so that photocurrent stays out of the supply current.
 .subckt rx_world VDD VSS IN OUT VREF IBIAS RANGE PDK PDA VREF_SOURCE RANGE_LEVEL
-+ ibias_start=1 ibias_ramp=1n
 
 * photodiode
 vpd VDD PDK 0
@@ -20,7 +19,7 @@ rvref  VREF_SOURCE VREF  1k noisy=0
 rrange RANGE_LEVEL RANGE 1k noisy=0
 * The IBIAS source cannot pull the pin above VDD, as a real mirror output
 * would not; the clamp stays reverse biased in normal operation.
-ibias  VDD IBIAS pwl(0 {10u*ibias_start} {ibias_ramp} 10u)
+ibias  VDD IBIAS 10u
 dclamp IBIAS VDD compliance
 .model compliance d is=1e-15 n=1
 .ends rx_world

@@ -48,7 +48,10 @@ therefore a stable state. With VDD ramping in 2 us and IBIAS already flowing,
 the powerup bench at tt ended with OUT at 0.60 V, IN at 2.49 V and 0.14 mA of
 supply current. The two NMOS copies that feed the PMOS side lost their
 cascodes, so the PMOS side now starts from IBIAS alone. The same bench then
-settles at every corner.
+settles at every corner. The uncascoded feed sits at a higher drain voltage
+than the reference, so the sourced outputs (IAMP, ILOOPN) now carry 10.2 to
+10.6 uA over the four sign-off corners, while the sunk output stays at
+10.0 uA (bias block alone, scratch operating-point run).
 
 ## 6 Settle measure passed a dead receiver
 
