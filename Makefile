@@ -6,8 +6,13 @@ CONFIG  := signoff/arlight.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 TCLSH   ?= tclsh
+MAGIC   ?= magic
+KLAYOUT ?= klayout
 
-.PHONY: all receiver test measure signoff pending stream readme plots crossings clean
+PDK_ROOT   ?= /opt/pdk
+LAYOUT_GDS := build/layout/arlight_core.gds
+
+.PHONY: all receiver test measure layout signoff pending stream readme plots layout-plot crossings clean
 
 all: receiver
 
@@ -17,7 +22,7 @@ receiver:
 	signoff sim $(CONFIG) link --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
-test: measure signoff pending
+test: measure layout signoff pending
 
 measure:
 	$(TCLSH) tests/manchester.test
@@ -32,6 +37,19 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# drawn core, built in build/layout so that no .mag lands in layout/
+# Magic exits 0 after an error in its script, so the log and the GDS are
+# checked as well as its status.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && { $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/arlight_core.tcl </dev/null >magic.log 2>&1; \
+	  status=$$?; cat magic.log; \
+	  [ $$status -eq 0 ] && ! grep -q '^Error' magic.log; }
+	@test -s $(LAYOUT_GDS) || { echo "layout: Magic wrote no $(LAYOUT_GDS)" >&2; exit 1; }
+
 # generated link stimulus
 stream:
 	$(TCLSH) scripts/link_stream.tcl benches/link_stream.inc
@@ -43,11 +61,16 @@ readme:
 	  signoff/arlight.limits.toml signoff/arlight.toml
 
 # datasheet plots from the tt runs of the ac and link benches
-plots:
+plots: layout-plot
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) link --corner tt
 	gnuplot -e "ac='build/signoff/arlight.sim.ac/spec/ac'; \
 	  link='build/signoff/arlight.sim.link/spec/link'; out='doc/plots'" scripts/plots.gp
+
+# layout picture for the datasheet, outside CI
+layout-plot: layout
+	$(KLAYOUT) -zz -r scripts/layout_plot.py -rd gds=$(LAYOUT_GDS) \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/plots/layout.png
 
 # crossings outside the sign-off corners, recorded in doc/crossings.md
 CROSSINGS := sweeps/crossings.toml

@@ -10,37 +10,44 @@ arlight ac bench
 * ----------------------------------------------------------------------
 * supplies and references
 * ----------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vref  vrefs 0 {vdd/2}
-vhigh rngh  0 {vdd}
-vlow  rngl  0 0
+vdd    vdd   0 {vdd}
+vref   vrefs 0 {vdd/2}
+vrange rng   0 {vdd}
 
 * ----------------------------------------------------------------------
-* high range
+* receiver
 * ----------------------------------------------------------------------
-xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh arlight
-iph  pdkh pdah dc {iamb} ac 1
-
-* ----------------------------------------------------------------------
-* low range
-* ----------------------------------------------------------------------
-xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel arlight
-ipl  pdkl pdal dc {iamb} ac 1
+* One instance serves both ranges, so that the step between them is taken
+* on one mismatch draw. RANGE is changed between the two analyses.
+xw  vdd 0 in out vrefpin ibias range pdk pda vrefs rng rx_world
+xrx vdd 0 in out vrefpin ibias range arlight
+ip  pdk pda dc {iamb} ac 1
 
 .control
 set num_threads=1
+save out
+
+* high range, midband at 1 MHz and -3 dB point above it
 ac dec 40 1k 1G
-
-* midband at 1 MHz, -3 dB point above it
-meas ac zh find vdb(outh) at=1meg
-meas ac zl find vdb(outl) at=1meg
+set high = $curplot
+meas ac zh find vdb(out) at=1meg
 let zh3 = zh - 3
-let zl3 = zl - 3
-meas ac fh when vdb(outh)=$&zh3 fall=last
-meas ac fl when vdb(outl)=$&zl3 fall=last
+meas ac fh when vdb(out)=$&zh3 fall=last
+let vdb_high = vdb(out)
 
+* low range
+* Each range is measured right after its own analysis, because a failed
+* measure can keep a value from the earlier analysis of the run.
+alter vrange dc=0
+ac dec 40 1k 1G
+meas ac zl find vdb(out) at=1meg
+let zl3 = zl - 3
+meas ac fl when vdb(out)=$&zl3 fall=last
+let vdb_low = vdb(out)
+
+* figures of both ranges
+let zh = {$high}.zh
+let fh = {$high}.fh
 echo "zt_high_dbohm = $&zh"
 echo "zt_low_dbohm = $&zl"
 let step = zh - zl
@@ -51,8 +58,9 @@ echo "bw_mhz = $&bwh"
 echo "bw_mhz = $&bwl"
 
 * curves for the datasheet
+let vdb_high = {$high}.vdb_high
 set wr_singlescale
 set wr_vecnames
-wrdata zt.txt vdb(outh) vdb(outl)
+wrdata zt.txt vdb_high vdb_low
 .endc
 .end

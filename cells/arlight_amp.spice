@@ -51,10 +51,5 @@ XRZ   X     NZ    VSS  sky130_fd_pr__res_high_po W=1 L=2
 * 1.25 pF, bottom plate on OUT
 XCC   NZ    OUT   sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
-* wire load estimates, removed once drawn
-CW1   X     VSS   10f
-CW2   DN    VSS   5f
-CW3   TAIL  VSS   5f
-CW4   NZ    VSS   5f
 
 .ends arlight_amp

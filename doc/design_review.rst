@@ -8,8 +8,13 @@ arlight design review
 The plan of the receiver was reviewed before any circuit existed, from the
 specification and the plan alone, by working concrete cases through it at the
 worst corners. A second reading of the plan added cases 12 and 13, which were
-then simulated. Every fix below is in the first circuit. The last column names the bench, row or run
-that shows the fix.
+then simulated. The fixes of cases 1 to 13 are in the first circuit. A
+reading of the first receiver's testbenches added cases 14 and 15, whose
+fixes are in the dc and ac testbenches. Case 16 is case 17 of the review of
+the drawn core and the model (Design review of the architecture, section
+Review of the drawn core and the model), and its fix is in the sign-off
+configuration and layout of the drawn core. The last column names the bench,
+row or run that shows the fix.
 
 2 Findings
 ==========
@@ -108,7 +113,7 @@ The findings, their severity and their fixes are listed in the following table.
        from contact-head mismatch alone.
      - low
      - Resistor units are at least 2 um wide.
-     - a mismatch run of the ac bench outside CI
+     - project row zt_step_mismatch (case 15)
    * - 12
      - In the low range at 5 uA, the amplifier's and the OTA's offsets ask
        for more current than the photocurrent, so the sink turns off and
@@ -134,6 +139,42 @@ The findings, their severity and their fixes are listed in the following table.
      - The 0.3 uA leakage budget is held at ff, 1.98 V and 125 C, and the
        dark offset is run there with mismatch.
      - project rows sink_leakage and offset_fast_hot
+   * - 14
+     - The dc bench ran only the high range, so the offset rows at 0 and
+       50 uA never saw the low range.
+     - medium
+     - The dc bench runs one receiver in each range and prints the offset
+       of each. Over 30 samples the low range gives 4.7 mV at worst at tt
+       and 4.6 mV at ff, 1.98 V and 125 C in the dark, against 4.6 and
+       6.0 mV in the high range (signoff sim of the dc bench, outside CI).
+     - rows offset and offset_fast_hot
+   * - 15
+     - The ac bench took the step between ranges from two receiver
+       instances, which under mismatch are two chips. The mismatch run of
+       case 11 was recorded nowhere.
+     - low
+     - One receiver instance serves both ranges. RANGE is changed between
+       two ac analyses of one run, which keeps one mismatch draw. Over 30
+       samples at tt the step is 19.80 dB at worst, at 0 uA, with a sigma
+       of 0.05 dB (signoff sim of the ac bench with 30 samples, outside
+       CI).
+     - project row zt_step_mismatch, 30 samples at tt
+   * - 16
+     - The worst bandwidth corner, fast transistors with high passives at
+       1.62 V and 125 C (ff_hot_high_rc), is not a sign-off corner of the
+       receiver. With high passives the feedback time constant is largest,
+       and 15 MHz is reached through peaking, which falls as the amplifier
+       gets faster. The schematic crossings give 17.1 MHz there against
+       17.5 MHz at ss_hot. By hand calculation, stray capacitance across
+       the feedback capacitor costs about 2% of the high-range bandwidth
+       per 10 fF.
+     - medium
+     - ff_hot_high_rc is a corner of the drawn core's own sign-off
+       configuration, where the row core_bandwidth holds the core. The
+       layout keeps OUT, FL and the OUT end of the resistor chain away from
+       IN and FH.
+     - core_bandwidth at ff_hot_high_rc, and the crossing runs with the
+       extracted core
 
 3 Checked and found to hold
 ===========================
