@@ -18,7 +18,7 @@ all: receiver
 
 # typical receiver: transimpedance, link and noise
 receiver:
-	signoff sim $(CONFIG) ac --corner $(CORNER)
+	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
 	signoff sim $(CONFIG) link --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
@@ -62,7 +62,7 @@ readme:
 
 # datasheet plots from the tt runs of the ac and link benches
 plots: layout-plot
-	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) ac --corner tt --samples 0
 	signoff sim $(CONFIG) link --corner tt
 	gnuplot -e "ac='build/signoff/arlight.sim.ac/spec/ac'; \
 	  link='build/signoff/arlight.sim.link/spec/link'; out='doc/plots'" scripts/plots.gp

@@ -54,6 +54,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # amplifier
 # ======================================================================
 
+# section origin, row centres and spines
 set ax 0.0
 set ay 0.0
 set xc    [expr {$ax + 25.0}]
@@ -69,7 +70,7 @@ set x_ib  [expr {$xc - 22.8}]
 set x_out [expr {$xc + 23.2}]
 set ccx   [expr {$x_out + 0.2 - 13.43}]
 
-# cells
+# device cells
 set nsrc26 [device sky130_fd_pr__nfet_01v8     w 8    l 1   nf 26 guard 1 viagb 100 topc 1 botc 0]
 set nsrc9  [device sky130_fd_pr__nfet_01v8     w 8    l 1   nf 9  guard 1 viagb 100 topc 1 botc 0]
 set nsrc1  [device sky130_fd_pr__nfet_01v8     w 8    l 1   nf 1  guard 1 viagb 100 topc 1 botc 0]
@@ -179,7 +180,7 @@ foreach x [list [expr {$xc - 4.0}] [expr {$xc + 4.0}]] {
 # gate tracks, IN on metal1 and VREF on metal2
 set in_y   [expr {$py + 5.05}]
 set vref_y [expr {$py + 5.75}]
-hbar metal1 $pair_l [expr {$x_out + 2.0}] $in_y 0.3
+hbar metal1 $pair_l [expr {$x_out + 1.55}] $in_y 0.3
 hbar metal2 [expr {$x_vss - 1.0}] $pair_r $vref_y 0.3
 
 # ----------------------------------------------------------------------
@@ -263,33 +264,31 @@ v3 $x_x2 [expr {$rzy + 2.03}]
 place $cmill $ccx $ccy
 vbar metal4 $x_x2 [expr {$rzy + 2.03}] [expr {$ccy - 12.0}] 0.6
 
-
 # ======================================================================
 # feedback network
 # ======================================================================
 
+# section origin, right of the OUT spine
 set fx [expr {$x_out + 2.8}]
-set fy [expr {$in_y - 3.795}]
+set fy $ay
 
 # ----------------------------------------------------------------------
 # device cells
 # ----------------------------------------------------------------------
 
-set switch_cell    [magic::gencell_makecell sky130::sky130_fd_pr__nfet_03v3_nvt \
+set switch_cell    [device sky130_fd_pr__nfet_03v3_nvt \
                         w 10 l 0.9 nf 13 viagb 100]
-set inverter_n     [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+set inverter_n     [device sky130_fd_pr__nfet_01v8 \
                         w 1 l 0.15 nf 1 topc 1 botc 0 viagb 100]
-set inverter_p     [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+set inverter_p     [device sky130_fd_pr__pfet_01v8 \
                         w 2 l 0.15 nf 1 topc 0 botc 1 viagt 100]
-set array_cell     [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+set array_cell     [device sky130_fd_pr__res_high_po_1p41 \
                         w 2 l 11.07 wmin 2 wmax 2 nx 13 viagb 100 viagt 100]
 
-# Each top plate is contacted by one column about 1 um wide (ccov). Magic
-# counts metal4 over the bottom plate as stray capacitance although the top
-# plate lies between them, which is about 20 fF across XCH at full coverage.
-set xch_cell       [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+# narrow top-plate contacts, as on the Miller capacitor
+set xch_cell       [device sky130_fd_pr__cap_mim_m3_1 \
                         w 15 l 15 ccov 7]
-set xcl_cell       [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+set xcl_cell       [device sky130_fd_pr__cap_mim_m3_1 \
                         w 33 l 33 wmax 33 lmax 33 ccov 3]
 
 # ----------------------------------------------------------------------
@@ -517,25 +516,32 @@ rect metal2 $fx [expr {$fb_out_y - 0.25}] [expr {$out_stub_x + 0.25}] [expr {$fb
 # joins between the sections
 # ======================================================================
 
-# IN runs straight across on metal1 at the height of the pair's gates
-hbar metal1 [expr {$x_out + 2.0}] [expr {$fx + 0.4}] $in_y 0.3
-v1 [expr {$fx + 0.4}] $in_y
+# IN drops beside the OUT spine to the switch row, on metal1 so that
+# every other join crosses it in another layer
+set x_in [expr {$x_out + 1.4}]
+vbar metal1 $x_in $fb_in_y [expr {$in_y + 0.15}] 0.3
+v1 $x_in $fb_in_y
+hbar metal2 $x_in $fx $fb_in_y 0.44
 
-# OUT spine from the output stage up past the Miller capacitor
-vbar metal3 $x_out [expr {$y1 + 0.7}] [expr {$fb_out_y + 0.3}] 0.6
+# OUT spine from the output stage to the Miller capacitor
+vbar metal3 $x_out [expr {$y1 + 0.7}] $ccy 0.6
 v2 $x_out $fb_out_y
 hbar metal2 $x_out $fx $fb_out_y 0.5
 
-# supplies
-set x_join [expr {$fx - 0.6}]
-hbar metal1 [expr {$x5 + 11.0}] $x_join [expr {$pmy + 4.3}] 0.2
-vbar metal1 $x_join $fb_vdd_y [expr {$pmy + 4.4}] 0.3
-v1 $x_join $fb_vdd_y
-hbar metal2 $x_join $fx $fb_vdd_y 0.44
-hbar metal1 [expr {$xc + 21.5}] $x_join [expr {$py - 4.38}] 0.23
-vbar metal1 $x_join [expr {$py - 4.5}] $fb_vss_y 0.3
-v1 $x_join $fb_vss_y
-hbar metal2 $x_join $fx $fb_vss_y 0.44
+# VDD down the channel on metal3
+set x_vdd [expr {$x_out + 2.1}]
+hbar metal1 [expr {$x5 + 11.0}] [expr {$x_vdd + 0.2}] [expr {$pmy + 4.3}] 0.2
+v1 $x_vdd [expr {$pmy + 4.3}]
+v2 $x_vdd [expr {$pmy + 4.3}]
+vbar metal3 $x_vdd $fb_vdd_y [expr {$pmy + 4.3}] 0.4
+v2 $x_vdd $fb_vdd_y
+hbar metal2 $x_vdd $fx $fb_vdd_y 0.44
+
+# VSS along the bottom ring
+set x_vss2 [expr {$x_out + 2.4}]
+hbar metal1 [expr {$xc + 17.0}] [expr {$x_vss2 + 0.13}] [expr {$y1 - 4.63}] 0.23
+v1 $x_vss2 [expr {$y1 - 4.63}]
+hbar metal2 $x_vss2 $fx $fb_vss_y 0.44
 
 # ======================================================================
 # ports

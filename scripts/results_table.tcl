@@ -25,6 +25,12 @@ proc read_file {path} {
     return $text
 }
 
+# a, b and c
+proc words {list} {
+    if {[llength $list] < 2} { return [join $list] }
+    return "[join [lrange $list 0 end-1] {, }] and [lindex $list end]"
+}
+
 # table cells split on bars
 proc cells {line} {
     set parts [split [string trim $line] "|"]
@@ -81,6 +87,30 @@ foreach line [lrange $lines 1 end] {
 }
 
 # ----------------------------------------------------------------------
+# drawn and schematic cells of the run
+# ----------------------------------------------------------------------
+
+# signoff labels a run "schematic" whenever any cell in it is one, so the
+# run's netlists tell which cells were extracted.
+set netlist_dir [file join [file dirname $spec_dir] netlists]
+set netlist_files [lsort [glob -nocomplain -directory $netlist_dir *.spice]]
+if {[llength $netlist_files] == 0} { fail "no netlists in $netlist_dir" }
+set drawn {}
+set schematic {}
+foreach path $netlist_files {
+    set tail [file tail $path]
+    if {[regexp {^(.*)\.schematic\.spice$} $tail -> cell]} {
+        lappend schematic $cell
+        continue
+    }
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    if {![regexp {extracted by Magic} $first]} { fail "$path is neither a schematic nor an extraction" }
+    lappend drawn [file rootname $tail]
+}
+
+# ----------------------------------------------------------------------
 # rows of table.md
 # ----------------------------------------------------------------------
 
@@ -94,6 +124,11 @@ foreach name $wanted {
 
 set table {}
 lappend table "Results of $run_label, generated from its spec/table.md."
+if {[llength $drawn] > 0} {
+    set sentence "Rows marked extracted simulate the extracted [words $drawn]"
+    if {[llength $schematic] > 0} { append sentence " with the schematics of [words $schematic]" }
+    lappend table "$sentence."
+}
 lappend table ""
 lappend table "| Row | Limit | Worst | Where | From | Status |"
 lappend table "|---|---|---|---|---|---|"
@@ -108,11 +143,18 @@ foreach line [lrange $lines 2 end] {
     set name [dict get $names $field(Row)]
     set from "not run"
     if {[dict exists $sources $name]} {
-        set from [join [lsort -unique [dict get $sources $name]] ", "]
+        set from [lsort -unique [dict get $sources $name]]
+        if {[llength $drawn] > 0} {
+            set from [lmap source $from {expr {$source eq "schematic" ? "extracted" : $source}}]
+        }
+        set from [join [lsort -unique $from] ", "]
     }
+    # the From column says where a figure comes from
+    set status $field(Status)
+    if {[llength $drawn] > 0} { regsub { on the schematic} $status {} status }
     set worst $field(Worst)
     if {$worst ne "" && $field(Unit) ne ""} { append worst " $field(Unit)" }
-    lappend table "| $name | $field(Limit) | $worst | $field(Where) | $from | $field(Status) |"
+    lappend table "| $name | $field(Limit) | $worst | $field(Where) | $from | $status |"
     incr count
 }
 if {$count == 0} { fail "table.md has no rows" }

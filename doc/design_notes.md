@@ -88,3 +88,63 @@ low-range feedback capacitor was raised to 2.2 pF (33 x 33 um), which puts
 the overshoot at 2.7% there and leaves at least 31 MHz of low-range
 bandwidth at the crossings. The crossing ss_hot_low_rc is kept as a corner
 of the sign-off configuration.
+
+## 10 Overlapped guard rings broke the contact spacing
+
+The first layout placed the pair's units, the mirror's units and the tail's
+halves with their guard rings overlapped, so that neighbours shared one ring
+side. The generators stop each ring's contact row 0.17 um short of the
+ring's outer edge, so the two rows met 0.17 um apart against the 0.19 um
+contact spacing (ct.2 in KLayout's deck, mcon.2 in Magic's). The rings now
+stand 0.3 um apart.
+
+## 11 A pair unit lost its gate to a short IN track
+
+After the rings were spaced, the metal1 IN track still started at its old
+x, 0.05 um short of the first unit's gate riser. LVS reported three
+nfet_01v8_lvt devices against two and a net holding one floating gate. The
+IN and VREF tracks now start and end at the pair's outer units.
+
+## 12 Current-source rings reached VSS only through the substrate
+
+With the rings apart, the XMB diode and one XMT half had their sources tied
+to their own rings, which touched the rest of VSS only through the
+substrate, and LVS refused them. Every NMOS row now has a metal1 bar along
+its rings' bottom sides out to the VSS spine.
+
+## 13 Metal4 over the MIM bottom plates read as stray capacitance
+
+Magic counts the metal4 that contacts a MIM's top plate as coupling to the
+metal3 bottom plate, although the top plate lies between them. With the
+generator's full contact coverage the extraction gave 20.7 fF from FH to OUT
+and 96.6 fF from FL to OUT, and 55 fF across the Miller capacitor (NZ to
+OUT), none of which is in the silicon. Each MIM now has one contact column
+about 1 um wide (the generator's ccov), which gives 3.4 fF from FH to OUT and
+7.4 fF from FL to OUT with unchanged device sizes.
+
+## 14 Separate switch devices broke the thick-oxide spacing
+
+Thirteen one-finger nfet_03v3_nvt switches side by side left 0.66 um between
+their thick-oxide markers against 0.7 um (hvntm.2). The switch row is one
+13-finger device (dummy, XSH, XSL1 to XSL10, dummy) with each gate wired on
+its own, 17.5 um wide instead of 41 um. Its fingers alternate in direction,
+so XSH and the XSL fingers share the two orientations alike.
+
+## 15 Switch dummies on VSS were not dropped
+
+The dummy fingers at the ends of the switch row share a diffusion strip with
+a live switch, so with their gates on VSS they stayed in the LVS count as
+devices of their own. Each dummy's gate is tied to its own two strips (FH
+on the left, IN on the right), and LVS drops it as shorted. They stay in
+the extracted netlist, where they add only junction and gate capacitance to
+FH and IN.
+
+## 16 Half-length metal1 on the switch strips was rejected
+
+A first cut of the switch row carried metal1 on only half of each strip's
+length, so that IN and FL strips faced each other in local interconnect
+only, which cut the extracted IN to FL coupling from 7.3 to 3.4 fF. The other
+half of each strip then carries its current in local interconnect, which
+adds about 0.2 kOhm to XSH by a hand estimate (local interconnect at
+12.8 Ohm per square), which a capacitance-only extraction never simulates. The strips carry metal1 along their whole
+length, and the coupling is left in the extracted netlist.
