@@ -324,14 +324,14 @@ set xch_plate_x    [expr {$xch_x - 0.73}]
 set xcl_plate_x    [expr {$xcl_x - 0.73}]
 
 # horizontal tracks and stubs (metal2)
-set fb_vss_y          [expr {$switch_y - 6.025}]
-set fb_in_y           [expr {$switch_y - 2.5}]
-set fb_fl_y           [expr {$switch_y + 2.5}]
-set fb_range_in_y     [expr {$switch_y + 2.8}]
-set fb_range_y        [expr {$switch_y + 7.0}]
-set fb_rangeb_y       [expr {$switch_y + 7.9}]
-set fb_vdd_y          [expr {$inverter_p_y + 1.655}]
-set fb_out_y          $xch_y
+set fb_vss_y       [expr {$switch_y - 6.025}]
+set fb_in_y        [expr {$switch_y - 2.5}]
+set fb_fl_y        [expr {$switch_y + 2.5}]
+set fb_range_in_y  [expr {$switch_y + 2.8}]
+set fb_range_y     [expr {$switch_y + 7.0}]
+set fb_rangeb_y    [expr {$switch_y + 7.9}]
+set fb_vdd_y       [expr {$inverter_p_y + 1.655}]
+set fb_out_y       $xch_y
 
 # vertical runs
 set vss_left_x     [expr {$fx + 1.0}]
