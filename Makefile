@@ -17,7 +17,7 @@ LAYOUT_GDS := build/layout/arlight_core.gds
 all: receiver
 
 # typical receiver: transimpedance, link and noise
-receiver:
+receiver: layout
 	signoff sim $(CONFIG) ac --corner $(CORNER) --samples 0
 	signoff sim $(CONFIG) link --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
@@ -27,7 +27,7 @@ test: measure layout signoff pending
 measure:
 	$(TCLSH) tests/manchester.test
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -75,7 +75,7 @@ layout-plot: layout
 # crossings outside the sign-off corners, recorded in doc/crossings.md
 CROSSINGS := sweeps/crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_low_rc,ss_cold_low_rc,ff_cold_high_rc,ff_hot_high_rc
-crossings:
+crossings: layout
 	mkdir -p build
 	{ signoff sim $(CROSSINGS) ac      --corner $(CROSSING_CORNERS) --at iamb=0,50u; \
 	  signoff sim $(CROSSINGS) step    --corner $(CROSSING_CORNERS) --at iamb=0,50u; \

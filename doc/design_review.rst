@@ -144,9 +144,10 @@ The findings, their severity and their fixes are listed in the following table.
        50 uA never saw the low range.
      - medium
      - The dc bench runs one receiver in each range and prints the offset
-       of each. Over 30 samples the low range gives 4.7 mV at worst at tt
-       and 4.6 mV at ff, 1.98 V and 125 C in the dark, against 4.6 and
-       6.0 mV in the high range (signoff sim of the dc bench, outside CI).
+       of each. Over 30 samples at every sign-off corner the low range
+       gives 5.4 mV at worst against 6.0 mV in the high range, and in the
+       dark at ff, 1.98 V and 125 C 4.9 mV against 5.3 mV (CI sign-off run
+       of commit 321e7ce, extracted core).
      - rows offset and offset_fast_hot
    * - 15
      - The ac bench took the step between ranges from two receiver
@@ -155,9 +156,10 @@ The findings, their severity and their fixes are listed in the following table.
      - low
      - One receiver instance serves both ranges. RANGE is changed between
        two ac analyses of one run, which keeps one mismatch draw. Over 30
-       samples at tt the step is 19.80 dB at worst, at 0 uA, with a sigma
-       of 0.05 dB (signoff sim of the ac bench with 30 samples, outside
-       CI).
+       samples at tt and both ambient levels the step lies within 19.85 to
+       20.12 dB (CI sign-off run of commit 321e7ce, extracted core). The
+       first run on the schematic gave 19.80 dB at worst with a sigma of
+       0.05 dB (signoff sim of the ac bench, outside CI).
      - project row zt_step_mismatch, 30 samples at tt
    * - 16
      - The worst bandwidth corner, fast transistors with high passives at
@@ -186,5 +188,12 @@ the transimpedance limits at every corner, and the CPU time of the longer link
 run. The sign-off benches now exercise the headroom, supply current,
 power-up and transimpedance cases at every corner. The sink at 315 uA in the
 low range was run only in the loop's block benches while it was designed,
-where its gate needed 1.22 V at ss_cold. A whole sign-off run took 3 minutes
-on 8 cores (22 CPU minutes).
+where its gate needed 1.22 V at ss_cold.
+
+The review of the drawn core found that the extracted high range should keep
+16.8 to 17.3 MHz at ss_hot, and that CI would need 50 to 65 CPU minutes with
+60 to 90 extracted core transistors. The extracted core holds 178 devices,
+dummies included, and the receiver's high range gives 17.3 MHz at ss_hot
+with 50 uA of ambient. The whole CI run, both configurations, took 10.5
+minutes on 8 cores (78 CPU minutes, CI run of commit 321e7ce on a fresh
+clone).

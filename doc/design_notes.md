@@ -96,7 +96,10 @@ halves with their guard rings overlapped, so that neighbours shared one ring
 side. The generators stop each ring's contact row 0.17 um short of the
 ring's outer edge, so the two rows met 0.17 um apart against the 0.19 um
 contact spacing (ct.2 in KLayout's deck, mcon.2 in Magic's). The rings now
-stand 0.3 um apart.
+stand 0.3 um apart. The same run found the mirror's and the output device's
+wells closer than the 1.27 um well spacing (nwell.2a), because the first
+bridge between them was shorter than the wells and left notches. The bridge
+now spans the wells' full height, so the two are one well on VDD.
 
 ## 11 A pair unit lost its gate to a short IN track
 
