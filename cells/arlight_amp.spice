@@ -51,5 +51,4 @@ XRZ   X     NZ    VSS  sky130_fd_pr__res_high_po W=1 L=2
 * 1.25 pF, bottom plate on OUT
 XCC   NZ    OUT   sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
-
 .ends arlight_amp

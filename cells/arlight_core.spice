@@ -6,5 +6,4 @@
 XAMP  VDD VSS IN VREF OUT IB arlight_amp
 XFB   VDD VSS IN OUT RANGE   arlight_feedback
 
-
 .ends arlight_core

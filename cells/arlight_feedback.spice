@@ -59,5 +59,4 @@ XSL8  FL   RANGEB IN VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.9 as=2.9 pd
 XSL9  FL   RANGEB IN VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSL10 FL   RANGEB IN VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-
 .ends arlight_feedback

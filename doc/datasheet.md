@@ -14,8 +14,8 @@ carries the ambient current and the average signal current, and OUT rests at
 VREF.
 
 Every figure in this datasheet comes from the sign-off run
-`signoff run signoff/arlight.toml` of commit 321e7ce on 2026-12-21 (the CI run on a fresh clone), unless
-another run is named. That run simulates the extracted layout of the core
+`signoff run signoff/arlight.toml` of commit 321e7ce on 2026-12-21, the CI
+run on a fresh clone, unless another run is named. That run simulates the extracted layout of the core
 (arlight_core, capacitance only) with the transistor-level schematics of the
 bias block and the cancellation loop, which carry estimated wire loads.
 
@@ -36,8 +36,9 @@ The receiver is specified over the conditions in the following table.
 ## 3 Typical performance
 
 The following table gives typical values at tt (1.80 V, 27 C). The worst
-value of each specified row over the four sign-off corners and mismatch is
-given in the results table of the README.
+value of each specified row over the sign-off corners (the specification's
+four and the project's ss_hot_low_rc) and mismatch is given in the results
+table of the README.
 
 | Parameter                                   | High range | Low range |
 |---------------------------------------------|------------|-----------|
@@ -88,8 +89,9 @@ With no ambient light the sink is off in the high range and the OTA rests at
 its floor, where the sink leaks at most 41 nA (ff, 1.98 V, 125 C, leak
 bench). When light returns, the integrator slews up before the loop
 regulates, which sets the acquisition time. Below the loop's crossover
-(21 to 85 kHz in the high range over the sign-off corners, loop bench) OUT follows the OTA's input noise, which is
-part of the input-referred noise figure.
+(21 to 85 kHz in the high range over the sign-off corners, loop bench) OUT
+follows the OTA's input noise, which is part of the input-referred noise
+figure.
 
 ### 5.3 Bias and power-up
 
