@@ -12,7 +12,7 @@ KLAYOUT ?= klayout
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_GDS := build/layout/arlight_core.gds
 
-.PHONY: all receiver test measure layout signoff pending stream readme plots layout-plot crossings clean
+.PHONY: all receiver test measure model-test layout signoff pending stream readme datasheet plots layout-plot crossings eye overload clean
 
 all: receiver
 
@@ -22,10 +22,14 @@ receiver: layout
 	signoff sim $(CONFIG) link --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
-test: measure layout signoff pending
+test: measure model-test layout signoff pending
 
 measure:
 	$(TCLSH) tests/manchester.test
+
+# model against known answers, and the model bench's fits
+model-test:
+	$(TCLSH) tests/model.test
 
 signoff: layout
 	@for config in $(CONFIGS); do \
@@ -60,12 +64,28 @@ readme:
 	$(TCLSH) scripts/results_table.tcl build/signoff/arlight/spec README.md '$(RUN)' \
 	  signoff/arlight.limits.toml signoff/arlight.toml
 
-# datasheet plots from the tt runs of the ac and link benches
+# electrical characteristics of the datasheet from the last sign-off run
+datasheet:
+	$(TCLSH) scripts/datasheet_table.tcl build/signoff/arlight/spec/values.csv doc/datasheet.md '$(RUN)'
+
+# datasheet plots from fresh runs
+# The commit label is read without git describe --dirty, which rewrites the
+# index. signoff sim exits 1 when a figure misses its row, as the high range's
+# ripple does below the row's own 5 uA, so ripple lets status 1 through. The
+# folders are removed first and plots.gp stops on any run that left no data.
+PLOTS_COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo -dirty)
+PLOTS_SIM    := build/signoff/arlight.sim
+PLOTS_JOBS   ?= 2
+
 plots: layout-plot
-	signoff sim $(CONFIG) ac --corner tt --samples 0
-	signoff sim $(CONFIG) link --corner tt
-	gnuplot -e "ac='build/signoff/arlight.sim.ac/spec/ac'; \
-	  link='build/signoff/arlight.sim.link/spec/link'; out='doc/plots'" scripts/plots.gp
+	rm -rf $(addprefix $(PLOTS_SIM).,ac noise ripple step link)
+	signoff sim $(CONFIG) ac     -j $(PLOTS_JOBS) --corner tt,ss_hot,ff_cold --samples 0 --at iamb=0
+	signoff sim $(CONFIG) noise  -j $(PLOTS_JOBS) --corner tt --samples 0 --at iamb=0,1u,2u,5u,10u,20u,50u
+	signoff sim $(CONFIG) ripple -j $(PLOTS_JOBS) --corner tt,ss_hot --samples 0 --at iamb=1u,2u,5u,10u,20u,50u \
+	  || [ $$? -eq 1 ]
+	signoff sim $(CONFIG) step   -j $(PLOTS_JOBS) --corner tt --samples 0
+	signoff sim $(CONFIG) link   -j $(PLOTS_JOBS) --corner tt
+	gnuplot -e "sim='$(PLOTS_SIM)'; out='doc/plots'; commit='$(PLOTS_COMMIT)'" scripts/plots.gp
 
 # layout picture for the datasheet, outside CI
 layout-plot: layout
@@ -88,6 +108,55 @@ crossings: layout
 	  signoff sim $(CROSSINGS) powerup --corner $(CROSSING_CORNERS); \
 	  signoff sim $(CROSSINGS) link    --corner $(CROSSING_CORNERS) --at iamb=0,50u; \
 	} 2>&1 | tee build/crossings.log
+
+# ----------------------------------------------------------------------
+# model eye
+# ----------------------------------------------------------------------
+# PRBS-15 Manchester through the model in both ranges, recorded in
+# doc/eye.md and doc/plots/eye.png. The ambient flickers at 120 Hz over the
+# whole specified 0 to 50 uA (25 uA mean, full depth). That is the steepest
+# flicker the loop can meet within the specification, and at its dark end
+# the sink carries only the signal's mean, where its gm is lowest.
+# The parameter file is copied out at once because any later model run
+# empties the signoff folder. The label is read before the run changes
+# tracked files, so that it names the code that ran.
+EYE_CORNER  ?= tt
+EYE_AMBIENT ?= 25e-6
+EYE_DEPTH   ?= 1.0
+EYE_DIR     := build/eye
+EYE_PARAMS  := build/signoff/arlight.sim.model/spec/model/$(EYE_CORNER)/model.par
+EYE_COMMIT  ?= $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo -dirty)
+EYE_VVP     := vvp -n $(EYE_DIR)/eye.vvp +params=$(EYE_DIR)/model.par +iamb=$(EYE_AMBIENT) +depth=$(EYE_DEPTH)
+
+eye: layout
+	rm -rf $(EYE_DIR) $(dir $(EYE_PARAMS))
+	mkdir -p $(EYE_DIR)
+	echo '$(EYE_COMMIT)' >$(EYE_DIR)/commit
+	signoff sim $(CONFIG) model --corner $(EYE_CORNER)
+	cp $(EYE_PARAMS) $(EYE_DIR)/model.par
+	iverilog -g2012 -o $(EYE_DIR)/eye.vvp model/arlight_model.sv model/arlight_eye_tb.sv
+	$(EYE_VVP) +range=high +result=$(EYE_DIR)/high.txt +eye=$(EYE_DIR)/high_eye.txt \
+	  >$(EYE_DIR)/high.log 2>&1 & high=$$!; \
+	$(EYE_VVP) +range=low +result=$(EYE_DIR)/low.txt +eye=$(EYE_DIR)/low_eye.txt \
+	  >$(EYE_DIR)/low.log 2>&1; low=$$?; \
+	wait $$high; high=$$?; \
+	cat $(EYE_DIR)/high.log $(EYE_DIR)/low.log; \
+	[ $$high -eq 0 ] && [ $$low -eq 0 ]
+	$(TCLSH) scripts/eye_table.tcl doc/eye.md $(EYE_CORNER) "make eye, commit $$(cat $(EYE_DIR)/commit)" \
+	  $(EYE_DIR)/high.txt $(EYE_DIR)/low.txt
+	gnuplot -e "eye='$(EYE_DIR)'; out='doc/plots/eye.png'; corner='$(EYE_CORNER)'; commit='$$(cat $(EYE_DIR)/commit)'" \
+	  scripts/eye.gp
+	@test $$(stat -c %s doc/plots/eye.png) -lt 153600 || { echo "eye: doc/plots/eye.png is over 150 kB" >&2; exit 1; }
+
+# ambient past the sink's range: OUT against ambient, and recovery after an
+# overload, at the receiver's sign-off corners; recorded in the datasheet
+OVERLOAD := sweeps/overload.toml
+overload: layout
+	mkdir -p build
+	{ signoff sim $(OVERLOAD) dc --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
+	    --at iamb=100u,110u,120u,130u,140u,150u,160u,180u,200u,300u,350u,400u,450u,500u,700u; \
+	  signoff sim $(OVERLOAD) overload --corner tt,ss_hot,ss_cold,ff_cold; \
+	} 2>&1 | tee build/overload.log
 
 clean:
 	rm -rf build

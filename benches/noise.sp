@@ -23,5 +23,11 @@ noise v(outh) iph dec 50 10k 15meg 1
 setplot noise2
 let irn = inoise_total*1e9
 echo "irn_na = $&irn"
+
+* density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata irn.txt inoise_spectrum
 .endc
 .end

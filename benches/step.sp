@@ -48,5 +48,10 @@ foreach side h l
   end
   echo "overshoot_pct = $&overshoot"
 end
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(outh) v(outl)
 .endc
 .end
