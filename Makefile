@@ -73,7 +73,10 @@ datasheet:
 # index. signoff sim exits 1 when a figure misses its row, as the high range's
 # ripple does below the row's own 5 uA, so ripple lets status 1 through. The
 # folders are removed first and plots.gp stops on any run that left no data.
-PLOTS_COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo -dirty)
+# read once, before the targets rewrite tracked plots
+ifndef PLOTS_COMMIT
+PLOTS_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo -dirty)
+endif
 PLOTS_SIM    := build/signoff/arlight.sim
 PLOTS_JOBS   ?= 2
 
@@ -90,7 +93,8 @@ plots: layout-plot
 # layout picture for the datasheet, outside CI
 layout-plot: layout
 	$(KLAYOUT) -zz -r scripts/layout_plot.py -rd gds=$(LAYOUT_GDS) \
-	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/plots/layout.png
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/plots/layout.png \
+	  -rd label='arlight_core, drawn layout from make layout of commit $(PLOTS_COMMIT)'
 
 # crossings outside the sign-off corners, recorded in doc/crossings.md
 CROSSINGS := sweeps/crossings.toml

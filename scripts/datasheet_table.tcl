@@ -17,7 +17,9 @@ proc fail {message} {
     exit 1
 }
 
-# row  parameter  ranges (pair, high, low or both)  digits  from
+# row  parameter  ranges  digits  from
+# ranges: pair alternates high and low, high or low is one range, both
+# repeats one figure under each range, and joint gives one line for both
 set characteristics {
     zt_high          "transimpedance at 1 MHz"                high  1 extracted
     zt_low           "transimpedance at 1 MHz"                low   1 extracted
@@ -39,8 +41,8 @@ set characteristics {
     powerup_time     "power-up with 50 uA of ambient"         pair  0 extracted
     acquisition_time "acquisition from the dark to 50 uA"     pair  0 extracted
     sink_leakage     "sink leakage at 125 C in the dark"      high  3 extracted
-    sink_range       "largest ambient the sink carries"       pair  0 model
-    link             "PRBS-7 bit errors, 0 and 50 uA"         pair  0 extracted
+    sink_range       "largest ambient the sink carries"       pair  0 block
+    link             "PRBS-7 bit errors, 0 and 50 uA"         joint 0 extracted
 }
 
 if {[llength $argv] != 3} {
@@ -82,7 +84,7 @@ proc median {values} {
 
 # {range {all typical}} of one row
 proc split_ranges {entries mode} {
-    set result [dict create high {{} {}} low {{} {}}]
+    set result [dict create high {{} {}} low {{} {}} both {{} {}}]
     set last_where ""
     set index 0
     foreach entry $entries {
@@ -94,6 +96,7 @@ proc split_ranges {entries mode} {
             high  {set ranges high}
             low   {set ranges low}
             both  {set ranges {high low}}
+            joint {set ranges both}
         }
         foreach range $ranges {
             lassign [dict get $result $range] all typical
@@ -123,13 +126,17 @@ foreach {row parameter mode digits source} $characteristics {
         fail "$values_path has no values of row $row"
     }
     set ranges [split_ranges [dict get $data $row] $mode]
-    foreach range {high low} {
+    foreach range {high low both} {
         lassign [dict get $ranges $range] all typical
         if {[llength $all] == 0} continue
         set least    [number [tcl::mathfunc::min {*}$all] $digits]
         set greatest [number [tcl::mathfunc::max {*}$all] $digits]
-        set typical  [expr {[llength $typical] ? [number [median $typical] $digits] : "-"}]
-        set from [expr {$source eq "model" ? "model" : "extracted core"}]
+        if {[llength $typical]} {
+            set typical [number [median $typical] $digits]
+        } else {
+            set typical "-"
+        }
+        set from [dict get {model model block "block run of the loop" extracted "extracted core"} $source]
         lappend lines "| $parameter | $range | $least | $typical | $greatest | [dict get $units $row] | $from |"
     }
 }

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # layout_plot.py  layout picture of the drawn core
 # ----------------------------------------------------------------------
-# Runs inside KLayout (klayout -zz -r), whose -rd options set gds, lyp and
-# png. Magic's plot needs a display for the kit's layer styles, so KLayout
+# Runs inside KLayout (klayout -zz -r), whose -rd options set gds, lyp,
+# png and label, the caption naming the build. Magic's plot needs a display for the kit's layer styles, so KLayout
 # renders the picture instead.
 
 import os
@@ -58,6 +58,15 @@ bar.fmt = "%g um" % length
 bar.style = pya.Annotation.StyleRuler
 bar.outline = pya.Annotation.OutlineDiag
 view.insert_annotation(bar)
+
+# caption above the cell, drawn as a ruler with no ticks
+caption = pya.Annotation()
+caption.p1 = pya.DPoint(bbox.left, bbox.top + pad / 2)
+caption.p2 = pya.DPoint(bbox.right, bbox.top + pad / 2)
+caption.fmt = label
+caption.style = pya.Annotation.StyleLine
+caption.outline = pya.Annotation.OutlineDiag
+view.insert_annotation(caption)
 
 # largest picture that stays under the size limit
 aspect = frame.width() / frame.height()

@@ -51,6 +51,7 @@ set tomls [lassign $argv spec_dir readme run_label]
 # ----------------------------------------------------------------------
 
 set names [dict create]
+set figures [dict create]
 foreach toml $tomls {
     set in_spec 0
     set name ""
@@ -61,6 +62,9 @@ foreach toml $tomls {
             set name ""
         } elseif {$in_spec && [regexp {^name\s*=\s*"([^"]*)"} $line -> value]} {
             set name $value
+        } elseif {$in_spec && [regexp {^figure\s*=\s*"([^"]*)"} $line -> value]} {
+            if {$name eq ""} { fail "$toml: figure before name in a spec row" }
+            dict set figures $name $value
         } elseif {$in_spec && [regexp {^about\s*=\s*"([^"]*)"} $line -> value]} {
             if {$name eq ""} { fail "$toml: about before name in a spec row" }
             dict set names $value $name
@@ -148,6 +152,16 @@ foreach line [lrange $lines 2 end] {
             set from [lmap source $from {expr {$source eq "schematic" ? "extracted" : $source}}]
         }
         set from [join [lsort -unique $from] ", "]
+    }
+    # The model bench's figures come from the model, fitted to block runs of
+    # the same netlists, except the sink's range, read from a block run of
+    # the loop; its error row compares the model with the transistors.
+    if {[dict exists $figures $name] && $from ne "not run"} {
+        switch -glob -- [dict get $figures $name] {
+            model.bw_error_pct    {set from "model against $from"}
+            model.ambient_max_ua  {set from "block run of the loop"}
+            model.*               {set from "model"}
+        }
     }
     # the From column says where a figure comes from
     set status $field(Status)
