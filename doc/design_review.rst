@@ -10,11 +10,12 @@ specification and the plan alone, by working concrete cases through it at the
 worst corners. A second reading of the plan added cases 12 and 13, which were
 then simulated. The fixes of cases 1 to 13 are in the first circuit. A
 reading of the first receiver's testbenches added cases 14 and 15, whose
-fixes are in the dc and ac testbenches. Case 16 is case 17 of the review of
-the drawn core and the model (Design review of the architecture, section
-Review of the drawn core and the model), and its fix is in the sign-off
-configuration and layout of the drawn core. The last column names the bench,
-row or run that shows the fix.
+fixes are in the dc and ac testbenches. Cases 16 to 20 are cases 17, 14, 15,
+16 and 18 of the review of the drawn core and the model (Design review of
+the architecture, section Review of the drawn core and the model). The fix
+of case 16 is in the sign-off configuration and layout of the drawn core,
+and those of cases 17 to 20 are in the model, its bench and its tests. The
+last column names the bench, row or run that shows the fix.
 
 2 Findings
 ==========
@@ -177,6 +178,65 @@ The findings, their severity and their fixes are listed in the following table.
        IN and FH.
      - core_bandwidth at ff_hot_high_rc, and the crossing runs with the
        extracted core
+   * - 17
+     - The drawn core is one flat cell in which a feedback switch always
+       joins OUT to IN, so the model's block runs cannot open the
+       amplifier's loop or separate the feedback network. An input
+       admittance read with OUT free counts each IN-to-OUT stray (1 + A)
+       times, so 10 fF reads as 1.4 to 2 pF and puts the low range's
+       prediction 7 to 9% high (hand).
+     - high
+     - The model bench reads the core as a two-port in each range at its
+       closed-loop operating point, with current into IN and then into OUT
+       and VREF at AC ground. The feedback is -Y12, the input capacitance
+       Im(Y11 + Y12)/w, and the amplifier Y21/(Y22 + Y_load). The block run
+       holds the specification's load, whose DC current sets the output
+       stage (design note 17). The model's bandwidth lies within -0.2 to
+       +3.1% of the transistors at every corner (CI sign-off run of commit
+       5c7f086).
+     - model bench, model_bandwidth row at every corner
+   * - 18
+     - Once the receiver simulates the layout, a model-moving fault typed
+       into the core's schematic moves no bench, only LVS. A feedback
+       capacitor drawn wrong moves the model and the transistors together,
+       so bw_error_pct stays near zero and model_bandwidth cannot catch it.
+     - medium
+     - The planted fault is in the layout script: the high-range feedback
+       capacitor drawn 19 um wide instead of 15 um, rebuilt by make layout.
+       The bandwidth row catches it (13.1 MHz at ss_hot with 50 uA), while
+       the model follows to within 1.7% (12.9 MHz) (signoff sim of the ac
+       and model benches with the patch applied, outside CI).
+     - the fault feedback_cap_wide in signoff/arlight.toml, caught by the
+       bandwidth row
+   * - 19
+     - One fitted second pole cannot serve both ranges: OUT carries about
+       2.5 pF in the high range and 3.2 pF in the low range, and C_f in
+       series with IN adds 0.38 and 1.17 pF. A pole fitted under the 2 pF
+       load alone is about 1.5 times too high for the low range (hand).
+     - medium
+     - The amplifier is fitted in each range under that range's own
+       loading, as Y21/(Y22 + Y_load) of that range's two-port, and the
+       fitted open-loop phase is held within 2 degrees of the block run up
+       to 100 MHz. A two-pole fit missed that by up to 2.5 degrees, and a
+       rational fit of three zeros and four poles holds it within
+       1.15 degrees at every corner (design note 18, CI sign-off run of
+       commit 5c7f086).
+     - model_bandwidth in each range, fit_phase_error_deg of the model
+       bench
+   * - 20
+     - A fixed-step model with forward Euler at 0.25 ns reads the bandwidth
+       2.4% high in the high range and 4.9% in the low range, backward
+       Euler 2.2% and 4.2% low, and a single-pole test sees only 1.2%. An
+       explicit update of the photodiode's 50 Ohm against about 0.45 pF
+       diverges above about 45 ps (hand).
+     - low
+     - The front end advances by the trapezoidal rule on its state
+       equations, the low-pass by its exact exponential and the integrator
+       by the trapezoidal rule. A loop of Q = 0.70 lands within 0.2% of its
+       textbook -3 dB point (19.78 against 19.80 MHz), and the fitted
+       typical corner within 1% of the frequency-domain solution of the
+       model's own equations.
+     - the model's tests in make test (tests/model.test)
 
 3 Checked and found to hold
 ===========================

@@ -2,109 +2,231 @@
 
 ## 1 Description
 
-arlight is a transimpedance receiver for a photodiode whose anode is on IN and
-whose cathode is on VDD. It takes data sent by factory LED lighting at
-10 Mb/s Manchester and removes ambient light with a slow cancellation loop.
-The high range gives 86 dBOhm and the low range 66 dBOhm, chosen by the
-static RANGE pin. The main amplifier holds IN at VREF, and the feedback
-network returns OUT to IN through 20 kOhm or 2 kOhm. A low-pass filter of
+arlight is a transimpedance receiver in SKY130 for a photodiode whose anode
+is on IN and whose cathode is on VDD. It receives data sent by factory LED
+lighting at 10 Mb/s Manchester and removes ambient light with a slow
+cancellation loop. The high range gives 86 dBOhm and the low range
+66 dBOhm, chosen by the static RANGE pin, with at least 15 MHz of bandwidth
+from 1.62 to 1.98 V and from -40 to 125 C.
+
+The main amplifier holds IN at VREF, and the feedback network returns OUT
+to IN through 20 kOhm or 2 kOhm with its capacitor. A low-pass filter of
 OUT drives an error OTA that integrates onto a MIM capacitor, and that
 capacitor drives a degenerated NMOS sink on IN. In steady state the sink
-carries the ambient current and the average signal current, and OUT rests at
-VREF.
+carries the ambient current and the average signal current, and OUT rests
+at VREF, so only the signal flows in the feedback resistor. The blocks are
+shown below with the photodiode and load of the testbench.
 
-Every figure in this datasheet comes from the sign-off run
-`signoff run signoff/arlight.toml` of commit 321e7ce on 2026-12-21, the CI
-run on a fresh clone, unless another run is named. That run simulates the extracted layout of the core
-(arlight_core, capacitance only) with the transistor-level schematics of the
-bias block and the cancellation loop, which carry estimated wire loads.
+```
+                 VDD
+                  |
+           photodiode (bench)
+                  |
+  IN  o-----------+------------+------------------------------------+
+                  |            |            arlight_core            |
+                  |            |   +--- arlight_feedback (RANGE) ---+
+                  |            |   |   switches | 20k, 2k | Cf       |
+                  |            +---|-(-)                             |
+                  |                |      arlight_amp  >-------------+-----o OUT
+                  |     VREF o-----|-(+)                                   |
+                  |                +-----------------------------------+   |
+   arlight_loop   |                                                        |
+        sink  <---+--- gate <--- Cint <--- error OTA (-) <--- RC low-pass <-+
+                                           (+) <--- VREF
+   arlight_bias   IBIAS (10 uA) ---> cascoded mirrors ---> amp and loop
+```
 
-## 2 Operating conditions
+Unless another run is named, every figure comes from the sign-off run
+`signoff run signoff/arlight.toml` of commit 5c7f086 on 2026-12-22, the CI
+run on a fresh clone, which ended SIGNOFF PASS. That run simulates the
+extracted layout of the core (arlight_core, capacitance only) with the
+transistor-level schematics of the bias block and the cancellation loop,
+which carry estimated wire loads. Figures marked model come from the
+SystemVerilog model of section 8, fitted in the same run.
+
+## 2 Pins
+
+The pins are listed in the following table.
+
+| Pin   | Type       | Function |
+|-------|------------|----------|
+| VDD   | supply     | 1.62 to 1.98 V |
+| VSS   | ground     | |
+| IN    | analog in  | photodiode anode, held at VREF |
+| OUT   | analog out | rests at VREF and falls with photocurrent |
+| VREF  | analog in  | half-supply reference, loads only gates |
+| IBIAS | analog in  | 10 uA into the pin |
+| RANGE | digital in | VDD selects the high range (86 dBOhm), VSS the low range (66 dBOhm) |
+
+## 3 Operating conditions
 
 The receiver is specified over the conditions in the following table.
 
-| Parameter           | Value |
-|---------------------|-------|
-| supply VDD          | 1.62 to 1.98 V |
-| temperature         | -40 to 125 C |
-| VREF                | VDD/2 from a source that does not follow supply ripple |
-| IBIAS               | 10 uA into the pin |
-| photodiode          | 1.8 pF with 50 Ohm in series, cathode on VDD |
-| load on OUT         | 2 pF in parallel with 10 kOhm to VSS |
-| ambient photocurrent| 0 to 50 uA DC |
+| Parameter            | Value |
+|----------------------|-------|
+| supply VDD           | 1.62 to 1.98 V |
+| temperature          | -40 to 125 C |
+| VREF                 | VDD/2 through 1 kOhm, from a source that does not follow supply ripple |
+| IBIAS                | 10 uA into the pin |
+| photodiode           | 1.8 pF with 50 Ohm in series, cathode on VDD |
+| load on OUT          | 2 pF in parallel with 10 kOhm to VSS |
+| ambient photocurrent | 0 to 50 uA DC |
+| RANGE                | static, at VDD or VSS through 1 kOhm |
 
-## 3 Typical performance
+The specified ambient range leaves margin in both ranges. The following
+table gives the largest DC ambient current for which OUT stays within
+30 mV of VREF, from the dc bench swept in ambient (`make overload`, signoff
+sim of sweeps/overload.toml at commit 5c7f086). The sink runs out of gate drive
+first at slow corners, where its degeneration and threshold are largest.
 
-The following table gives typical values at tt (1.80 V, 27 C). The worst
-value of each specified row over the sign-off corners (the specification's
-four and the project's ss_hot_low_rc) and mismatch is given in the results
-table of the README.
+| Corner  | High range | Low range |
+|---------|------------|-----------|
+| tt      | 180 to 200 uA | 500 to 700 uA |
+| ss_hot  | 120 to 130 uA | 450 to 500 uA |
+| ss_cold | 130 to 140 uA | 500 to 700 uA |
+| ff_cold | 200 to 300 uA | above 700 uA |
 
-| Parameter                                   | High range | Low range |
-|---------------------------------------------|------------|-----------|
-| midband transimpedance at 1 MHz, 0 / 50 uA  | 86.3 / 86.5 dBOhm | 66.3 / 66.4 dBOhm |
-| -3 dB bandwidth, 0 / 50 uA                  | 24.0 / 23.4 MHz | 45.4 / 44.5 MHz |
-| small-signal step overshoot, 0 / 50 uA      | 4.1 / 4.0 % | 0.1 / 0.0 % |
-| input-referred noise, 10 kHz to 15 MHz, 0 / 50 uA | 4.9 / 10.6 nA rms | |
-| 120 Hz rejection, 5 / 50 uA                 | 48.0 / 55.1 dB | 48.9 / 53.8 dB |
-| cancellation loop phase margin, 5 / 50 uA   | 84.8 / 78.6 deg | 84.3 / 80.0 deg |
-| supply rejection at 100 kHz (stretch row)   | 32.4 dB | 45.3 dB |
-| supply current, photocurrent excluded       | 0.90 mA | 0.91 mA |
-| power-up with 50 uA of ambient              | 88 us | 26 us |
-| acquisition from the dark to 50 uA          | 58 us | 5 us |
-| PRBS-7 Manchester at 10 Mb/s, 0.5 Vpp, bit errors | 0 | 0 |
+Past the limit the OTA stops at its ceiling, the sink carries what it can,
+and the excess flows through the feedback resistor, so OUT falls below VREF
+by the excess times R_f until the amplifier's output reaches its swing
+limit near VSS. Nothing latches. When the ambient falls back into range,
+the integrator slews down from its ceiling at the OTA's output current, and
+OUT returns to within 30 mV of VREF in the times given in the following
+table (overload bench of the same run: ambient 50 uA, then 400 uA in the
+high range or 1.2 mA in the low range for 50 us, then 50 uA again).
 
-At 1.62 V the high range gives 0.11% THD at 1.0 Vpp and 1 MHz, and its
-largest swing at 1% THD is 1.44 Vpp at -40 C and 1.20 Vpp at 125 C.
+| Corner  | High range | Low range |
+|---------|------------|-----------|
+| tt      | 49.6 us | 32.5 us |
+| ss_hot  | 50.0 us | 30.6 us |
+| ss_cold | 48.8 us | 28.4 us |
+| ff_cold | 49.0 us | 32.9 us |
 
-## 4 Typical curves
+## 4 Electrical characteristics
 
-The transimpedance at tt in both ranges is shown below. In the dark the high
-range's sink is off and its response is flat down to DC. The low range keeps
-its loop running in the dark, because a fixed 15 uA feeds IN there.
+The following table gives each figure over the sign-off corners (tt, ss_hot,
+ss_cold and ff_cold of the specification and the project's ss_hot_low_rc),
+at both ambient levels where the row names them, and over 30 mismatch
+samples where the row has them. Typical is the median at tt. The limits are
+those of the results table in the README.
 
-![Transimpedance at tt](plots/transimpedance.png)
+<!-- electrical characteristics: generated by scripts/datasheet_table.tcl, do not edit -->
+Generated from the values of the sign-off run of commit 5c7f086 (CI run on a fresh clone).
 
-A window of the link bench's output at tt with 50 uA of ambient is shown
-below. The stream is 0.5 Vpp at OUT in each range.
+| Parameter | Range | Least | Typical | Greatest | Unit | From |
+|---|---|---|---|---|---|---|
+| transimpedance at 1 MHz | high | 84.7 | 86.4 | 88.0 | dBOhm | extracted core |
+| transimpedance at 1 MHz | low | 64.8 | 66.4 | 68.0 | dBOhm | extracted core |
+| step between ranges | high | 19.88 | 19.99 | 20.07 | dB | extracted core |
+| step between ranges | low | 19.88 | 19.99 | 20.07 | dB | extracted core |
+| -3 dB bandwidth | high | 17.3 | 23.7 | 33.0 | MHz | extracted core |
+| -3 dB bandwidth | low | 32.2 | 45.0 | 71.6 | MHz | extracted core |
+| -3 dB bandwidth of the model | high | 17.4 | 23.7 | 33.0 | MHz | model |
+| -3 dB bandwidth of the model | low | 32.4 | 45.2 | 73.9 | MHz | model |
+| model bandwidth error | high | -0.1 | 0.1 | 0.4 | % | model |
+| model bandwidth error | low | -0.2 | 0.3 | 3.1 | % | model |
+| small-signal step overshoot | high | 1.0 | 4.0 | 12.4 | % | extracted core |
+| small-signal step overshoot | low | 0.0 | 0.0 | 3.5 | % | extracted core |
+| input noise, 10 kHz to 15 MHz, 50 uA | high | 8.8 | 10.6 | 13.0 | nA | extracted core |
+| input noise, 10 kHz to 15 MHz, dark | high | 4.2 | 4.9 | 6.2 | nA | extracted core |
+| OUT - VREF | high | -6.0 | -0.1 | 5.2 | mV | extracted core |
+| OUT - VREF | low | -5.2 | -0.1 | 5.4 | mV | extracted core |
+| 120 Hz rejection, 5 and 50 uA | high | 44.9 | 51.6 | 57.4 | dB | extracted core |
+| 120 Hz rejection, 5 and 50 uA | low | 44.5 | 51.3 | 55.9 | dB | extracted core |
+| cancellation loop phase margin | high | 76.5 | 81.7 | 86.7 | deg | extracted core |
+| cancellation loop phase margin | low | 77.5 | 82.1 | 86.5 | deg | extracted core |
+| supply rejection at 100 kHz | high | 30.7 | 32.4 | 34.0 | dB | extracted core |
+| supply rejection at 100 kHz | low | 40.2 | 45.3 | 49.0 | dB | extracted core |
+| THD at 1.0 Vpp, 1 MHz, 1.62 V | high | 0.08 | 0.11 | 0.17 | % | extracted core |
+| output swing at 1% THD, 1.62 V | high | 1.15 | 1.32 | 1.45 | Vpp | extracted core |
+| supply current | high | 0.90 | 0.90 | 0.90 | mA | extracted core |
+| supply current | low | 0.91 | 0.91 | 0.91 | mA | extracted core |
+| power-up with 50 uA of ambient | high | 73 | 88 | 110 | us | extracted core |
+| power-up with 50 uA of ambient | low | 23 | 26 | 31 | us | extracted core |
+| acquisition from the dark to 50 uA | high | 42 | 58 | 73 | us | extracted core |
+| acquisition from the dark to 50 uA | low | 4 | 5 | 8 | us | extracted core |
+| sink leakage at 125 C in the dark | high | 0.025 | - | 0.041 | uA | extracted core |
+| largest ambient the sink carries | high | 138 | 192 | 262 | uA | block run of the loop |
+| largest ambient the sink carries | low | 484 | 709 | 1012 | uA | block run of the loop |
+| PRBS-7 bit errors, 0 and 50 uA | both | 0 | 0 | 0 |  | extracted core |
+<!-- end of electrical characteristics -->
 
-![Link waveform at tt](plots/link.png)
+## 5 Typical curves
 
-Both plots were made by scripts/plots.gp from the tt runs of the ac and link
-benches in the sign-off run named in section 1, and `make plots` makes them
-again from fresh tt runs.
+The transimpedance in the dark at three corners is shown below. In the dark
+the high range's sink is off, and the loop then acts only through the OTA's
+floor, which lowers the response below 1 kHz by up to 3 dB at ss_hot. The
+low range keeps its loop running in the dark, because a fixed 15 uA feeds
+IN there.
 
-## 5 Operation
+![Transimpedance at three corners](plots/transimpedance.png)
 
-### 5.1 Ranges
+The input-referred noise of the high range is shown below against
+frequency at several ambient levels, and integrated from 10 kHz to 15 MHz
+against ambient. Without ambient it lies near the 20 kOhm resistor's own
+noise. With ambient it rises below about 100 kHz, where the loop lowers the
+transimpedance and its OTA's noise reaches OUT.
 
-RANGE is static. A change of range moves the sink current by the step of its
-degeneration, and the loop then acquires again within the acquisition time.
-The feedback switches sit on the IN side, so the inactive path hangs from OUT
-with its switch open.
+![Input-referred noise](plots/noise.png)
 
-### 5.2 Ambient light
+The rejection of 120 Hz ambient ripple against ambient current is shown
+below. It falls as ambient falls, because the sink's transconductance falls
+with its current. Below the specified 5 uA the high range at ss_hot drops
+under 40 dB (34 dB at 1 uA).
 
-With no ambient light the sink is off in the high range and the OTA rests at
-its floor, where the sink leaks at most 41 nA (ff, 1.98 V, 125 C, leak
-bench). When light returns, the integrator slews up before the loop
-regulates, which sets the acquisition time. Below the loop's crossover
-(21 to 85 kHz in the high range over the sign-off corners, loop bench) OUT
-follows the OTA's input noise, which is part of the input-referred noise
-figure.
+![120 Hz rejection](plots/rejection.png)
 
-### 5.3 Bias and power-up
+The response to a small current step in each range is shown below.
 
-The bias block starts from IBIAS alone while VDD ramps. The power-up time is
+![Step response](plots/step.png)
+
+The eye of a PRBS-15 Manchester stream through the model is shown below
+(section 8.4), and a window of the transistor-level link bench follows it.
+
+![Model eye](plots/eye.png)
+
+![Link waveform](plots/link.png)
+
+The plots are made by scripts/plots.gp and scripts/eye.gp with gnuplot
+from fresh runs, and each names its run and whether it comes from the
+extracted core or the model. The transistor-level plots, and the figures
+quoted in this section, come from `make plots` at commit 5c7f086, and the
+eye from `make eye` as named in section 8.4.
+
+## 6 Operation
+
+### 6.1 Ranges
+
+RANGE is static. A change of range moves the sink current by the step of
+its degeneration, and the loop then acquires again within the acquisition
+time. The feedback switches sit on the IN side, where the voltage does not
+swing, so the inactive path hangs from OUT with its switch open. The low
+range feeds a fixed 15 uA into IN, so its sink never turns off.
+
+### 6.2 Ambient light
+
+With no ambient light the high range's sink is off and the OTA rests at its
+floor, where the sink leaks at most 41 nA (ff, 1.98 V, 125 C, leak
+bench). Below the loop's crossover (21 to 85 kHz in the high range over the
+sign-off corners) OUT follows the OTA's input noise, which is part of the
+input-referred noise figure. Flicker at 120 Hz and its harmonics is well
+inside the loop's bandwidth, and is removed as in the rejection plot.
+
+### 6.3 Power-up and acquisition
+
+The bias block starts from IBIAS alone while VDD ramps. Power-up is
 measured with 50 uA of ambient present and VDD and VREF ramping over 2 us.
+When light arrives in the dark, the integrator slews up from the OTA's
+floor before the loop regulates, and that sets the acquisition time. Both
+times are in section 4.
 
-## 6 Layout
+## 7 Layout
 
 The core (the amplifier, the feedback network and the range inverter) is
 drawn by layout/arlight_core.tcl from the kit's device generators and
 measures 107.3 by 85.8 um (9210 um2). The bias block and the cancellation
-loop are not drawn yet. The following table gives where each port of the
-core is placed and on which metal.
+loop are not drawn. The following table gives where each port of the core
+is placed and on which metal.
 
 | Port  | Metal  | Place |
 |-------|--------|-------|
@@ -118,19 +240,18 @@ core is placed and on which metal.
 
 Matching is set by placement. The input pair stands in common-centroid
 order (A B B A A B B A) with a dummy at each end, and the PMOS mirror is
-interdigitated (A B B A) with dummies. The eleven 2 kOhm units of both ranges
-form one array in one orientation with a dummy at each end, so the 20 dB
-step is a ratio of like units, and the eleven range switches are fingers of
-one row. IN and FH are kept away from OUT, FL and the OUT end of the
-resistor chain, because capacitance across a feedback capacitor costs
-bandwidth. The extraction gives 0.4 fF from IN to OUT, 0.9 fF from IN to FH,
-3.4 fF from FH to OUT (most of it in XCH's own top-plate contact) and 7.3 fF
-from IN to FL (the switch row's facing strips), with 468 fF of wiring
+interdigitated (A B B A) with dummies. The eleven 2 kOhm units of both
+ranges form one array in one orientation with a dummy at each end, so the
+20 dB step is a ratio of like units, and the eleven range switches are
+fingers of one row. IN and FH are kept away from OUT, FL and the OUT end of
+the resistor chain, because capacitance across a feedback capacitor costs
+bandwidth. The extraction gives 0.4 fF from IN to OUT, 0.9 fF from IN to
+FH, 3.4 fF from FH to OUT and 7.3 fF from IN to FL, with 468 fF of wiring
 capacitance over the whole core.
 
-The core alone, with the photodiode model and the load and fed from the bias
-block's schematic, gives the bandwidths in the following table (run
-`signoff run signoff/arlight_core.toml` of the same commit).
+The core alone, with the photodiode model and the load and fed from the
+bias block's schematic, gives the bandwidths in the following table
+(`signoff run signoff/arlight_core.toml` of the same CI run).
 
 | Corner         | High range | Low range |
 |----------------|------------|-----------|
@@ -144,11 +265,123 @@ block's schematic, gives the bandwidths in the following table (run
 ![Layout of arlight_core](plots/layout.png)
 
 The picture is made by scripts/layout_plot.py from the layout that
-`make layout` builds, and `make plots` makes it again.
+`make layout` builds.
 
-## 7 Known limits
+## 8 Model
+
+### 8.1 Equations
+
+model/arlight_model.sv is a timed real-number model of the whole receiver
+for Icarus Verilog (`iverilog -g2012`). It advances every STEP_PS (250 ps
+by default) and solves the following, with voltages taken from VREF.
+
+| Part | Equation |
+|------|----------|
+| photodiode anode q | C_pd dq/dt = i_photo - (q - u)/R_pd |
+| IN, u | C_in du/dt = (q - u)/R_pd - G_in u + (y - w - u)/R_sw - i_sink |
+| feedback capacitor voltage w | C_f dw/dt = (y - w - u)/R_sw - w/R_f |
+| amplifier, OUT = y | y = -A(s) u, A(s) = (n0 + n1 x + n2 x^2 + n3 x^3)/(1 + d1 x + d2 x^2 + d3 x^3 + d4 x^4), x = s/(2 pi f_n) |
+| low-pass l | R_lp C_lp dl/dt = y - l |
+| error OTA | i_ota = I_max tanh(g_m (-l)/I_max) |
+| integrating node g | C_int dg/dt = i_ota, held within the OTA's output limits |
+| sink | i_sink = table(g), net of the low range's injection |
+
+The front end (photodiode, IN, feedback and amplifier) advances by the
+trapezoidal rule on its state equations, the low-pass by its exact
+exponential with OUT linear over the step, and the integrator by the
+trapezoidal rule. The sink's current is held over one step, which the
+loop's kHz crossover allows. Forward or backward Euler would move the low
+range's bandwidth by 4 to 5% at 250 ps, and an explicit update of the
+photodiode's 50 Ohm diverges above about 45 ps.
+
+### 8.2 Parameters
+
+The parameters come from block runs of the transistors at each corner, made
+by the model bench (scripts/model_bench.tcl, bench model of
+signoff/arlight.toml), and never from the receiver's own closed-loop
+response. The core is one flat cell whose feedback switch always joins OUT
+to IN, so it is characterised as a two-port in each range at its closed-loop
+operating point, with the specification's load on OUT and VREF at AC ground.
+Current is injected into IN and then into OUT, and the Z-parameters are
+inverted to Y-parameters. The following table lists the parameter file's
+names. Per-range names end in _high or _low.
+
+| Name | From |
+|------|------|
+| c_pd, r_pd | the photodiode of the testbench |
+| c_in, g_in | Im and Re of Y11 + Y12 over 5 to 50 MHz, plus the loop's admittance at IN and the wire estimate |
+| r_f, r_sw, c_f | -Y12 fitted as R_sw + R_f/(1 + s R_f C_f), with R_f + R_sw its value at 10 kHz |
+| amp_fn, amp_n0 to amp_n3, amp_d1 to amp_d4 | Y21/(Y22 + Y_load) from 10 kHz to 100 MHz, a rational fit of three zeros and four poles |
+| r_lp, c_lp | the loop's low-pass, from OUT's admittance and LP's transfer near its pole |
+| ota_gm, ota_imax | the OTA's transconductance at mid-rail and its full output current |
+| gate_min, gate_max | where the integrating node stops with the OTA at full drive |
+| c_int | the integrating node's capacitance in each range |
+| sink | the sink's current against its gate voltage with IN at VREF, 10 mV steps |
+
+Y_load is the loop's admittance at OUT and the wire estimate, because the
+block run already holds the specification's load, whose 90 uA sets the
+output stage. The fitted phase stays within 0.82 to 1.15 degrees of the
+block run's up to 100 MHz over the sign-off corners (fit_phase_error_deg,
+against the 2 degrees aimed for). The bench then runs the model for its
+-3 dB bandwidth in each range at 0 and 50 uA of ambient, runs the receiver's
+own ac on transistors, and prints bw_error_pct, which the model_bandwidth
+row holds within 10% at every corner.
+
+### 8.3 Use
+
+The module's ports are listed in the following table.
+
+| Port       | Direction | Type  | Function |
+|------------|-----------|-------|----------|
+| i_photo    | input     | real  | photocurrent into IN, in A |
+| range_high | input     | logic | 1 for the high range |
+| out        | output    | real  | OUT, in V |
+| vref       | output    | real  | VREF, VDD/2 from the parameter file |
+
+A testbench calls `dut.start(path, i_dc)` once at time 0 to read a
+parameter file and start at the operating point of a DC photocurrent, then
+drives i_photo once a step. A parameter file of a corner is made by
+`signoff sim signoff/arlight.toml model --corner CORNER`, which leaves it as
+model.par in that run's folder. model/arlight_bw_tb.sv finds the bandwidth
+and model/arlight_eye_tb.sv carries the eye. A file that is missing, has an
+unknown or missing name, a line that does not parse, or a value out of
+range stops the simulation with an error. The model has no output swing
+limit and no noise, so it serves for small-signal and link behaviour within
+the operating range, not for overload.
+
+### 8.4 Eye
+
+`make eye` carries a PRBS-15 Manchester stream at 10 Mb/s (x^15 + x^14 + 1,
+register seeded with ones, bit 0 sent as chips 1,0) through the model in
+each range, from an LED with a single pole at 15 MHz. The signal is 25 uApp
+in the high range and 250 uApp in the low range, about 0.5 Vpp at OUT. The
+ambient light was chosen as a hard case within the specification: 25 uA
+mean with 100% flicker at 120 Hz, so that it sweeps from dark to 50 uA. The
+dark end falls on the first counted bit, where the sink carries only the
+signal's mean and the loop is slowest, and the counted 32767 bits then ride
+the flicker's steepest rise to about 45 uA. The model has no noise, so the
+eye is closed only by intersymbol interference and by what the loop leaves
+of the flicker. The eye's figures, from the model at two corners, are given
+in the following table (make eye at commit daf9f8c, tt and ss_hot).
+
+| Corner | Range | Vertical opening | Horizontal opening | Bit errors | Bits |
+|--------|-------|------------------|--------------------|------------|------|
+| tt     | high  | 477.5 mV         | 49.75 ns           | 0          | 32767 |
+| tt     | low   | 457.5 mV         | 49.50 ns           | 0          | 32767 |
+| ss_hot | high  | 572.7 mV         | 49.75 ns           | 0          | 32767 |
+| ss_hot | low   | 552.9 mV         | 49.75 ns           | 0          | 32767 |
+
+The horizontal opening is nearly the whole 50 ns chip because the model's
+eye has no noise; the vertical opening is the eye's inner height at its
+sampling phase. The eye is shown in section 5, and the eye document under
+doc/ describes the measurement and records how the runs went.
+
+## 9 Known limits
 
 The photodiode's 1.8 pF to VDD injects about 1.1 uA/V of supply ripple into
 IN at 100 kHz, which the 20 kOhm range turns into about -33 dB at OUT before
 the loop acts. The high range therefore misses the 40 dB supply-rejection
-stretch row. The SystemVerilog model of the receiver is not yet built.
+stretch row (section 4).
+
+Below the specified 5 uA of ambient, the 120 Hz rejection of the high range
+falls below 40 dB at slow corners, as in section 5.

@@ -151,3 +151,50 @@ half of each strip then carries its current in local interconnect, which
 adds about 0.2 kOhm to XSH by a hand estimate (local interconnect at
 12.8 Ohm per square), which a capacitance-only extraction never simulates. The strips carry metal1 along their whole
 length, and the coupling is left in the extracted netlist.
+
+## 17 Core two-port read without the output load
+
+The first block run of the core's two-port left OUT without a DC load. Put
+back together with the photodiode, the load and the wiring, its
+Y-parameters gave 47.2 MHz in the low range at tt against 45.9 MHz for the
+same core driving the load in one ngspice run (scratch runs of the model
+bench's decks). Both agreed at 10 MHz to 0.1%, and the gap grew with
+frequency. The 10 kOhm load draws 90 uA from the output stage at VREF, which
+moves the amplifier's second stage, so the small-signal two-port depends on
+it. The load is now part of the block run, and only the wiring and the
+loop's low-pass are added outside. The model's largest bandwidth error at
+tt fell from 6.5% to 2.0% (signoff sim of the model bench, two-pole fit).
+
+## 18 Fitted amplifier forms
+
+The amplifier's gain under each range's load, Y21 / (Y22 + Y_load), was first
+fitted as two poles and a zero by a simplex search. The fitted open-loop phase
+missed the block run by up to 2.5 degrees below 100 MHz (ss_cold) against the
+2 degrees aimed for, with a wave of about 3% in magnitude between 1 and
+30 MHz. A second pole-zero pair, and a second start with that pair near
+5 MHz, brought tt to 1.15 degrees but left 2.07 degrees at ss_hot, because
+the simplex settled on different minima at different corners. A rational fit
+of three zeros and four poles by Sanathanan-Koerner iteration is linear at
+each pass, finds the same fit wherever it starts, and holds the phase within
+0.9 degrees at ss_hot and tt (scratch runs on the block runs of those
+corners). The model now realises that fit in controllable canonical form, and
+the bench refuses a fit whose poles fail the Routh-Hurwitz test.
+
+## 19 Block-run DC sweeps stepped gmin at every point
+
+The loop's first DC deck swept the integrating node and OUT with several
+loop instances, some of them with the integrating node free to find the
+OTA's limits. ngspice fell back to gmin stepping at every point and the deck
+ran past its 5 minute limit. Tying the bias block's unused mirror outputs to
+the rails did not remove the stepping, and its cause was not found. The OTA's
+limits now come from one operating point in the ac deck, its
+transconductance from an ac run, and the DC deck sweeps only the two sinks at
+10 mV steps, in about 20 s.
+
+## 20 OTA transconductance read at the floor
+
+The first ac run took the OTA's transconductance with its output held at the
+high range's dark operating point, which is the OTA's floor near 0 V. Its
+output devices are out of saturation there, and it read 2.4 uS against
+4.7 uS from a DC sweep at mid-rail. The transconductance is now read with
+the output held at VDD/2, where the loop works when it carries ambient.
