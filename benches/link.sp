@@ -38,7 +38,11 @@ gdl  pdkl pdal stream 0 {ipp_low/2}
 .control
 set num_threads=1
 save v(outh) v(vrefh) v(outl) v(vrefl)
-tran 0.25n 25.7u 0 0.25n
+* Step at most 1 ns, 1/50 of a chip; the stream's 2 ns edges are breakpoints
+* of its PWL. A 0.25 ns ceiling gave the same eye margins to 0.1 mV and took
+* over 2.8 times as long, run side by side (signoff sim of this bench at tt,
+* commit 8d19d66).
+tran 0.25n 25.7u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata link_high.txt v(outh) v(vrefh)

@@ -42,7 +42,10 @@ ipla  pdkal pdaal pwl(0 0 10u 0 10.001u 50u)
 .control
 set num_threads=1
 save v(outph) v(vrefph) v(outpl) v(vrefpl) v(outah) v(vrefah) v(outal) v(vrefal)
-tran 20n 400u 0 20n
+* Step at most 100 ns, 2000 points over the 200 us limit. A 20 ns ceiling
+* gave the same four settling times to 3 ns and took 429 s in CI against
+* 114 s here (signoff sim of this bench at tt, commit 8d19d66).
+tran 20n 400u 0 100n
 
 * Settled once OUT stays within 30 mV of VREF. A run that ends outside the
 * band reports the whole run, so a receiver that never settles fails.

@@ -198,3 +198,19 @@ high range's dark operating point, which is the OTA's floor near 0 V. Its
 output devices are out of saturation there, and it read 2.4 uS against
 4.7 uS from a DC sweep at mid-rail. The transconductance is now read with
 the output held at VDD/2, where the loop works when it carries ambient.
+
+## 21 CI ran past 30 minutes on a slower machine
+
+The CI run of commit 8d19d66 on a fresh clone took 36 minutes on 8 cores
+(245 CPU minutes), against 27.5 minutes and 129 CPU minutes for the same
+circuit at commit 5c7f086 on an earlier machine. The model's eye took 99 to
+107 minutes a range on this machine against about 35 minutes on the earlier
+one, so the machine was about 2 to 3 times slower per run. Read from the run
+folders, the link bench took 6980 s of the 237 CPU minutes of sign-off
+simulation and the power-up bench 2050 s, because their step ceilings of
+0.25 ns over 25.7 us and 20 ns over 400 us forced 100000 and 20000 points.
+The ceilings are now 1 ns and 100 ns. At tt the eye margins of the link
+bench were the same to 0.1 mV and the four settling times of the power-up
+bench the same to 3 ns, at a third to a quarter of the time (signoff sim of
+each bench at tt, commit 8d19d66). No row, corner, stimulus or sample count
+changed.
