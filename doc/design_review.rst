@@ -256,4 +256,7 @@ The review of the drawn core found that the extracted high range should keep
 dummies included, and the receiver's high range gives 17.3 MHz at ss_hot
 with 50 uA of ambient. The whole CI run, both configurations, took 10.5
 minutes on 8 cores (78 CPU minutes, CI run of commit 321e7ce on a fresh
-clone).
+clone). With the model bench added it took 25.9 minutes (169 CPU minutes,
+CI run of commit 13df84d on a fresh clone) on a machine that ran each
+simulation 2 to 3 times slower, after the link and power-up benches were
+given coarser step ceilings (design note 21).
