@@ -204,8 +204,9 @@ the output held at VDD/2, where the loop works when it carries ambient.
 The CI run of commit 8d19d66 on a fresh clone took 36 minutes on 8 cores
 (245 CPU minutes), against 27.5 minutes and 129 CPU minutes for the same
 circuit at commit 5c7f086 on an earlier machine. The model's eye took 99 to
-107 minutes a range on this machine against about 35 minutes on the earlier
-one, so the machine was about 2 to 3 times slower per run. Read from the run
+107 minutes a range on this machine, where the earlier eye run of the same
+testbench length on the earlier machine was written down as about 35
+minutes, so the machine was about 2 to 3 times slower per run. Read from the run
 folders, the link bench took 6980 s of the 237 CPU minutes of sign-off
 simulation and the power-up bench 2050 s, because their step ceilings of
 0.25 ns over 25.7 us and 20 ns over 400 us forced 100000 and 20000 points.
