@@ -2,8 +2,8 @@
 # layout_plot.py  layout picture of the drawn core
 # ----------------------------------------------------------------------
 # Runs inside KLayout (klayout -zz -r), whose -rd options set gds, lyp,
-# png and label, the caption naming the build. Magic's plot needs a display for the kit's layer styles, so KLayout
-# renders the picture instead.
+# png and label, the caption naming the build. Magic's plot needs a display
+# for the kit's layer styles, so KLayout renders the picture instead.
 
 import os
 import pya
