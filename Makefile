@@ -56,17 +56,17 @@ layout:
 
 # generated link stimulus
 stream:
-	$(TCLSH) scripts/link_stream.tcl benches/link_stream.inc
+	$(TCLSH) benches/link_stream.tcl benches/link_stream.inc
 
 # results table from the last sign-off run
 RUN ?= the last signoff run of signoff/arlight.toml
 readme:
-	$(TCLSH) scripts/results_table.tcl build/signoff/arlight/spec README.md '$(RUN)' \
+	$(TCLSH) doc/results_table.tcl build/signoff/arlight/spec README.md '$(RUN)' \
 	  signoff/arlight.limits.toml signoff/arlight.toml
 
 # electrical characteristics of the datasheet from the last sign-off run
 datasheet:
-	$(TCLSH) scripts/datasheet_table.tcl build/signoff/arlight/spec/values.csv doc/datasheet.md '$(RUN)'
+	$(TCLSH) doc/datasheet_table.tcl build/signoff/arlight/spec/values.csv doc/datasheet.md '$(RUN)'
 
 # datasheet plots from fresh runs
 # The commit label is read without git describe --dirty, which rewrites the
@@ -88,11 +88,11 @@ plots: layout-plot
 	  || [ $$? -eq 1 ]
 	signoff sim $(CONFIG) step   -j $(PLOTS_JOBS) --corner tt --samples 0
 	signoff sim $(CONFIG) link   -j $(PLOTS_JOBS) --corner tt
-	gnuplot -e "sim='$(PLOTS_SIM)'; out='doc/plots'; commit='$(PLOTS_COMMIT)'" scripts/plots.gp
+	gnuplot -e "sim='$(PLOTS_SIM)'; out='doc/plots'; commit='$(PLOTS_COMMIT)'" doc/plots.gp
 
 # layout picture for the datasheet, outside CI
 layout-plot: layout
-	$(KLAYOUT) -zz -r scripts/layout_plot.py -rd gds=$(LAYOUT_GDS) \
+	$(KLAYOUT) -zz -r doc/layout_plot.py -rd gds=$(LAYOUT_GDS) \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/plots/layout.png \
 	  -rd label='arlight_core, drawn layout from make layout of commit $(PLOTS_COMMIT)'
 
@@ -146,10 +146,10 @@ eye: layout
 	wait $$high; high=$$?; \
 	cat $(EYE_DIR)/high.log $(EYE_DIR)/low.log; \
 	[ $$high -eq 0 ] && [ $$low -eq 0 ]
-	$(TCLSH) scripts/eye_table.tcl doc/eye.md $(EYE_CORNER) "make eye, commit $$(cat $(EYE_DIR)/commit)" \
+	$(TCLSH) doc/eye_table.tcl doc/eye.md $(EYE_CORNER) "make eye, commit $$(cat $(EYE_DIR)/commit)" \
 	  $(EYE_DIR)/high.txt $(EYE_DIR)/low.txt
 	gnuplot -e "eye='$(EYE_DIR)'; out='doc/plots/eye.png'; corner='$(EYE_CORNER)'; commit='$$(cat $(EYE_DIR)/commit)'" \
-	  scripts/eye.gp
+	  doc/eye.gp
 	@test $$(stat -c %s doc/plots/eye.png) -lt 153600 || { echo "eye: doc/plots/eye.png is over 150 kB" >&2; exit 1; }
 
 # ambient past the sink's range: OUT against ambient, and recovery after an

@@ -6,11 +6,11 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts manchester.tcl]
+source [file join $root benches manchester.tcl]
 source [file join $root tests cases make_cases.tcl]
 
 set tclsh [info nameofexecutable]
-set link_errors [file join $root scripts link_errors.tcl]
+set link_errors [file join $root benches link_errors.tcl]
 
 # ----------------------------------------------------------------------
 # Work folder

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts model_fit.tcl]
+source [file join $root model model_fit.tcl]
 
 set pi [expr {acos(-1)}]
 

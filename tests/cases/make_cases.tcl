@@ -2,7 +2,7 @@
 # make_cases.tcl  Synthetic link records in wrdata format
 # ----------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. .. scripts manchester.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches manchester.tcl]
 
 namespace eval cases {
     variable vref_v        0.9

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # plots.gp  datasheet plots from signoff sim runs
 # ----------------------------------------------------------------------
-# usage: gnuplot -e "sim='build/signoff/arlight.sim'; out='doc/plots'; commit='LABEL'" scripts/plots.gp
+# usage: gnuplot -e "sim='build/signoff/arlight.sim'; out='doc/plots'; commit='LABEL'" doc/plots.gp
 
 set terminal pngcairo size 720,420 font "sans,10"
 set grid

@@ -228,7 +228,7 @@ foreach range {high low} suffix {h l} {
 
 set path [file join $work model.par]
 set channel [open $path w]
-puts $channel "# arlight model parameters at corner $env(SIGNOFF_CORNER), written by scripts/model_bench.tcl"
+puts $channel "# arlight model parameters at corner $env(SIGNOFF_CORNER), written by model/model_bench.tcl"
 foreach {name value} [list vdd $vdd c_pd $c_pd r_pd $r_pd r_lp $r_lp c_lp $c_lp \
         ota_gm $ota_gm ota_imax $ota_imax gate_min $gate_min gate_max $gate_max] {
     puts $channel [format "%-14s %.6e" $name $value]

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # eye.gp  model eye diagram of both ranges
 # ----------------------------------------------------------------------
-# usage: gnuplot -e "eye='build/eye'; out='doc/plots/eye.png'; corner='tt'; commit='LABEL'" scripts/eye.gp
+# usage: gnuplot -e "eye='build/eye'; out='doc/plots/eye.png'; corner='tt'; commit='LABEL'" doc/eye.gp
 
 set terminal pngcairo size 960,440 font "sans,10"
 set output out
