@@ -1,33 +1,59 @@
 arlight dc bench
 * ----------------------------------------------------------------------
-* dc.sp  output offset against VREF, both ranges
+* dc.sp  output offset against VREF and driver DC, both ranges
 * ----------------------------------------------------------------------
 .param iamb=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include ../cells/arlight_diff.spice
 .include world.inc
 
 vdd   vdd   0 {vdd}
+vddo  vddo  0 {vdd}
 vref  vrefs 0 {vdd/2}
+vocm  vocms 0 {vdd/2}
 vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh arlight
+xah  0 outph outnh vocmh vocms adc_world
+xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
 iph  pdkh pdah dc {iamb}
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel arlight
+xal  0 outpl outnl vocml vocms adc_world
+xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
 ipl  pdkl pdal dc {iamb}
 
 .control
 set num_threads=1
-op
 
-* high range first, then low
+* VOCM at VREF: receiver offset, driver offset and common mode
+op
+let half = v(vrefs)
+set half_text = "$&half"
 foreach side h l
   let offset = (v(out$side) - v(vref$side))*1000
   echo "offset_mv = $&offset"
+end
+foreach side h l
+  let offset = (v(outp$side) - v(outn$side))*1000
+  echo "adc_offset_mv = $&offset"
+end
+foreach side h l
+  let error = ((v(outp$side) + v(outn$side))/2 - v(vocm$side))*1000
+  echo "adc_cm_mv = $&error"
+end
+
+* VOCM 0.1 V below and above VREF, on the same mismatch draw
+foreach shift -0.1 0.1
+  let level = $half_text + $shift
+  alter vocm dc=$&level
+  op
+  foreach side h l
+    let error = ((v(outp$side) + v(outn$side))/2 - v(vocm$side))*1000
+    echo "adc_cm_mv = $&error"
+  end
 end
 .endc
 .end

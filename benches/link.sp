@@ -5,6 +5,7 @@ arlight link bench
 .param iamb=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include ../cells/arlight_diff.spice
 .include world.inc
 .include link_stream.inc
 
@@ -18,26 +19,30 @@ arlight link bench
 .param ipp_low=250u
 
 vdd   vdd   0 {vdd}
+vddo  vddo  0 {vdd}
 vref  vrefs 0 {vdd/2}
+vocm  vocms 0 {vdd/2}
 vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 xdata stream 0 link_stream
 
 * high range
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh arlight
+xah  0 outph outnh vocmh vocms adc_world
+xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
 iph  pdkh pdah dc {iamb + ipp_high/2}
 gdh  pdkh pdah stream 0 {ipp_high/2}
 
 * low range
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel arlight
+xal  0 outpl outnl vocml vocms adc_world
+xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
 ipl  pdkl pdal dc {iamb + ipp_low/2}
 gdl  pdkl pdal stream 0 {ipp_low/2}
 
 .control
 set num_threads=1
-save v(outh) v(vrefh) v(outl) v(vrefl)
+save v(outh) v(vrefh) v(outl) v(vrefl) v(outph) v(outnh) v(outpl) v(outnl)
 * Step at most 1 ns, 1/50 of a chip; the stream's 2 ns edges are breakpoints
 * of its PWL. A 0.25 ns ceiling gave the same eye margins to 0.1 mV and took
 * over 2.8 times as long, run side by side (signoff sim of this bench at tt,
@@ -47,5 +52,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata link_high.txt v(outh) v(vrefh)
 wrdata link_low.txt v(outl) v(vrefl)
+
+* driver outputs, OUTN first: the slicer reads OUTN - OUTP = OUT - VREF
+wrdata link_diff_high.txt v(outnh) v(outph)
+wrdata link_diff_low.txt v(outnl) v(outpl)
 .endc
 .end

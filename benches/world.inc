@@ -23,3 +23,14 @@ ibias  VDD IBIAS 10u
 dclamp IBIAS VDD compliance
 .model compliance d is=1e-15 n=1
 .ends rx_world
+
+* ----------------------------------------------------------------------
+* ADC side of the differential driver
+* ----------------------------------------------------------------------
+* Each output drives an ADC's 2 pF sampling capacitor. VOCM loads only
+* gates, so its 1 kOhm drive drops nothing.
+.subckt adc_world VSS OUTP OUTN VOCM VOCM_SOURCE
+cp    OUTP        VSS  2p
+cn    OUTN        VSS  2p
+rvocm VOCM_SOURCE VOCM 1k noisy=0
+.ends adc_world

@@ -78,6 +78,19 @@ plot zt("tt")      using 1:2 skip 1 with lines lw 2      lc rgb high title "high
      zt("ff_cold") using 1:3 skip 1 with lines lw 2 dt 3 lc rgb low  title "low range, ff\\_cold"
 
 # ----------------------------------------------------------------------
+# differential transimpedance
+# ----------------------------------------------------------------------
+set output out."/transimpedance_diff.png"
+set ylabel "|OUTP - OUTN| per unit photocurrent (dBOhm)"
+set title "Differential transimpedance at the ADC driver, in the dark\n".byline("tt, ss\\_hot and ff\\_cold")
+plot zt("tt")      using 1:4 skip 1 with lines lw 2      lc rgb high title "high range, tt", \
+     zt("ss_hot")  using 1:4 skip 1 with lines lw 2 dt 2 lc rgb high title "high range, ss\\_hot", \
+     zt("ff_cold") using 1:4 skip 1 with lines lw 2 dt 3 lc rgb high title "high range, ff\\_cold", \
+     zt("tt")      using 1:5 skip 1 with lines lw 2      lc rgb low  title "low range, tt", \
+     zt("ss_hot")  using 1:5 skip 1 with lines lw 2 dt 2 lc rgb low  title "low range, ss\\_hot", \
+     zt("ff_cold") using 1:5 skip 1 with lines lw 2 dt 3 lc rgb low  title "low range, ff\\_cold"
+
+# ----------------------------------------------------------------------
 # noise
 # ----------------------------------------------------------------------
 set terminal pngcairo size 960,420 font "sans,10"

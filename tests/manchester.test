@@ -196,12 +196,15 @@ test command-2 {two files come back in the given order} -body {
     list $code_1 [counts_only $stdout_1] $code_2 [counts_only $stdout_2]
 } -result {0 {0 3} 0 {3 0}}
 
-test command-3 {no arguments read link_high.txt then link_low.txt} -body {
+test command-3 {no arguments read both ranges' OUT records, then both differential records} -body {
     set folder [file join $work signoff_dir]
     file mkdir $folder
     cases::write [file join $folder link_high.txt] \
         -flips [list [expr {$counted_chip + 9}]]
     cases::write [file join $folder link_low.txt]
+    cases::write [file join $folder link_diff_high.txt]
+    cases::write [file join $folder link_diff_low.txt] \
+        -flips [list [expr {$counted_chip + 9}] [expr {$counted_chip + 30}]]
     set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
     set env(SIGNOFF_DIR) $folder
     lassign [run_link_errors] code stdout
@@ -210,8 +213,65 @@ test command-3 {no arguments read link_high.txt then link_low.txt} -body {
     } else {
         set env(SIGNOFF_DIR) $saved
     }
-    list $code [counts_only $stdout]
-} -result {0 {1 0}}
+    list $code [regexp -all -inline -line {^\w+ = \d+$} $stdout]
+} -result {0 {{errors = 1} {errors = 0} {adc_errors = 0} {adc_errors = 2}}}
+
+test command-4 {no arguments and a missing differential record fail} -body {
+    set folder [file join $work signoff_dir_short]
+    file mkdir $folder
+    foreach name {link_high.txt link_low.txt link_diff_high.txt} {
+        cases::write [file join $folder $name]
+    }
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $folder
+    lassign [run_link_errors] code stdout stderr
+    if {$saved eq ""} {
+        unset env(SIGNOFF_DIR)
+    } else {
+        set env(SIGNOFF_DIR) $saved
+    }
+    list [expr {$code != 0}] [expr {[string length $stderr] > 0}]
+} -result {1 1}
+
+test command-5 {-figure names the counts of the files after it} -body {
+    set clean [case figure_clean.txt]
+    set flipped [case figure_flipped.txt -flips [list [expr {$counted_chip + 11}]]]
+    lassign [run_link_errors $flipped -figure adc_errors $clean $flipped] code stdout
+    list $code [regexp -all -inline -line {^\w+ = \d+$} $stdout]
+} -result {0 {{errors = 1} {adc_errors = 0} {adc_errors = 1}}}
+
+test command-6 {-figure without a name is refused} -body {
+    lassign [run_link_errors [case figure_name.txt] -figure] code stdout stderr
+    list [expr {$code != 0}] [expr {[string length $stderr] > 0}]
+} -result {1 1}
+
+# A driver record holds OUTN then OUTP around the output common mode, with
+# OUTP - OUTN = VREF - OUT. Written in that order it slices as OUT against
+# VREF; written the other way round every chip is inverted.
+proc differential_case {name order} {
+    set path [file join $::work $name]
+    set lines [list [format "%-16s%-16s%-16s" time "v(outnh)" "v(outph)"]]
+    foreach row [cases::rows] {
+        lassign $row time out vref
+        set outp [expr {0.85 + ($vref - $out) / 2}]
+        set outn [expr {0.85 - ($vref - $out) / 2}]
+        if {$order eq "np"} {
+            lappend lines [format "%.8e  %.6f  %.6f" $time $outn $outp]
+        } else {
+            lappend lines [format "%.8e  %.6f  %.6f" $time $outp $outn]
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+test command-7 {differential record sliced at zero, and its polarity} -body {
+    lassign [run_link_errors -figure adc_errors [differential_case diff_np.txt np] \
+                 [differential_case diff_pn.txt pn]] code stdout
+    list $code [regexp -all -inline -line {^\w+ = \d+$} $stdout]
+} -result {0 {{adc_errors = 0} {adc_errors = 127}}}
 
 # ----------------------------------------------------------------------
 # Bad records
