@@ -3,6 +3,7 @@ arlight dc bench
 * dc.sp  output offset against VREF and driver DC, both ranges
 * ----------------------------------------------------------------------
 .param iamb=0
+.param vocm_shift=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
@@ -11,7 +12,7 @@ arlight dc bench
 vdd   vdd   0 {vdd}
 vddo  vddo  0 {vdd}
 vref  vrefs 0 {vdd/2}
-vocm  vocms 0 {vdd/2}
+vocm  vocms 0 {vdd/2 + vocm_shift}
 vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 
@@ -27,11 +28,12 @@ ipl  pdkl pdal dc {iamb}
 
 .control
 set num_threads=1
-
-* VOCM at VREF: receiver offset, driver offset and common mode
+* KLU solves this deck's operating point in about half the time of the
+* default solver, with the same figures.
+option klu
 op
-let half = v(vrefs)
-set half_text = "$&half"
+
+* receiver offset, driver offset and common mode at this VOCM
 foreach side h l
   let offset = (v(out$side) - v(vref$side))*1000
   echo "offset_mv = $&offset"
@@ -43,17 +45,6 @@ end
 foreach side h l
   let error = ((v(outp$side) + v(outn$side))/2 - v(vocm$side))*1000
   echo "adc_cm_mv = $&error"
-end
-
-* VOCM 0.1 V below and above VREF, on the same mismatch draw
-foreach shift -0.1 0.1
-  let level = $half_text + $shift
-  alter vocm dc=$&level
-  op
-  foreach side h l
-    let error = ((v(outp$side) + v(outn$side))/2 - v(vocm$side))*1000
-    echo "adc_cm_mv = $&error"
-  end
 end
 .endc
 .end

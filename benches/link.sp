@@ -42,6 +42,8 @@ gdl  pdkl pdal stream 0 {ipp_low/2}
 
 .control
 set num_threads=1
+* KLU takes about 15% less time than the default solver on this deck.
+option klu
 save v(outh) v(vrefh) v(outl) v(vrefl) v(outph) v(outnh) v(outpl) v(outnl)
 * Step at most 1 ns, 1/50 of a chip; the stream's 2 ns edges are breakpoints
 * of its PWL. A 0.25 ns ceiling gave the same eye margins to 0.1 mV and took

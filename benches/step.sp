@@ -5,27 +5,22 @@ arlight step bench
 .param iamb=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
-.include ../cells/arlight_diff.spice
 .include world.inc
 
 * 20 mV steps at OUT with 1 ns edges
 .param tstep=1u
 vdd   vdd   0 {vdd}
-vddo  vddo  0 {vdd}
 vref  vrefs 0 {vdd/2}
-vocm  vocms 0 {vdd/2}
 vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xah  0 outph outnh vocmh vocms adc_world
-xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
+xrxh vdd 0 inh outh vrefh ibh rangeh arlight
 iph  pdkh pdah dc {iamb}
 ish  pdkh pdah pulse(0 1u {tstep} 1n 1n 10u 20u)
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xal  0 outpl outnl vocml vocms adc_world
-xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
+xrxl vdd 0 inl outl vrefl ibl rangel arlight
 ipl  pdkl pdal dc {iamb}
 isl  pdkl pdal pulse(0 10u {tstep} 1n 1n 10u 20u)
 

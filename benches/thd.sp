@@ -22,6 +22,8 @@ isig pdkh pdah dc 0 sin(0 1u 1meg)
 
 .control
 set num_threads=1
+* KLU takes about 15% less time than the default solver on this deck.
+option klu
 save outh outph outnh
 
 * drive for 1.0 Vpp at this corner

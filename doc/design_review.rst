@@ -14,8 +14,11 @@ fixes are in the dc and ac testbenches. Cases 16 to 20 are cases 17, 14, 15,
 16 and 18 of the review of the drawn core and the model (Design review of
 the architecture, section Review of the drawn core and the model). The fix
 of case 16 is in the sign-off configuration and layout of the drawn core,
-and those of cases 17 to 20 are in the model, its bench and its tests. The
-last column names the bench, row or run that shows the fix.
+and those of cases 17 to 20 are in the model, its bench and its tests.
+Cases 21 and 22 are cases 22 and 23 of the review of the modes (Design
+review of the architecture, section Review of the modes), whose fixes are in
+the differential driver and its benches. The last column names the bench,
+row or run that shows the fix.
 
 2 Findings
 ==========
@@ -237,6 +240,29 @@ The findings, their severity and their fixes are listed in the following table.
        typical corner within 1% of the frequency-domain solution of the
        model's own equations.
      - the model's tests in make test (tests/model.test)
+   * - 21
+     - The plan's CI estimate took one machine's 53 CPU minutes as its base,
+       while the project's record holds a run of 169 CPU minutes on a slower
+       machine. Separate driver benches at every corner would repeat the
+       link and distortion runs, the largest benches, and add 50 to 70 CPU
+       minutes.
+     - medium
+     - The driver's figures come from the receiver's own benches, which
+       instantiate arlight_diff in place of arlight with OUT keeping the
+       specification's load. The ac, dc, noise, thd, supply and link
+       benches carry the driver, and only its loop gains have a bench of
+       their own (adc_loop, ac analyses). The driver still added more than
+       the plan's 15 CPU minutes (design note 28).
+     - the CI run recorded in the README, with each changed bench timed at
+       tt before and after
+   * - 22
+     - The driver's noise budget of 25 nV/rtHz at the output was below what
+       its four 10 kOhm resistors alone give, 26 nV/rtHz at 27 C and
+       30 nV/rtHz at 125 C.
+     - low
+     - The budget is 45 nV/rtHz at the output, 9 nA or less at IN in the
+       high range, about 16 nA in all.
+     - adc_noise in the noise bench
 
 3 Checked and found to hold
 ===========================

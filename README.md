@@ -8,12 +8,15 @@ is removed by a slow second loop: a low-pass filter senses OUT, an error OTA
 integrates its difference from VREF onto a MIM capacitor, and that capacitor
 drives an NMOS sink that pulls the ambient photocurrent out of IN. The
 photodiode keeps its reverse bias at every light level, and only the AC
-photocurrent flows through the feedback resistor.
+photocurrent flows through the feedback resistor. A differential driver,
+arlight_adc, turns OUT into OUTP and OUTN for a following ADC, with
+OUTP - OUTN = VREF - OUT and its common mode set by a VOCM pin. The top cell
+arlight_diff joins the receiver and the driver.
 
 ## 1 Block diagram
 
-The receiver contains four blocks, drawn below with the photodiode and load
-of the testbench.
+The receiver contains four blocks, and arlight_diff adds the driver. Both
+are drawn below with the photodiode and loads of the testbench.
 
 ```
                  VDD
@@ -32,7 +35,24 @@ of the testbench.
         sink  <---+--- gate <--- Cint <--- error OTA (-) <--- RC low-pass <-+
                                            (+) <--- VREF
    arlight_bias   IBIAS (10 uA) ---> cascoded mirrors ---> amp and loop
+
+                         arlight_adc (supply pin VDDO)
+  OUT  o--- Rg 10k ---+--- INP               OUTP ---+----o OUTP  (2 pF)
+                      |         amplifier            |
+                      +-------- Rf 10k --------------+
+  VREF o- follower -- Rg 10k --+--- INN      OUTN ---+----o OUTN  (2 pF)
+                               |                     |
+                               +--- Rf 10k ----------+
+                     CMFB: (OUTP + OUTN)/2 held at VOCM
 ```
+
+The driver is a two-stage fully differential amplifier with gain 1, with a
+native NMOS input pair because its summing nodes sit between 0.64 and 1.17 V
+over the supply range, a folded-cascode first stage, common-mode feedback
+through resistive sensing, and a two-stage follower that keeps the signal
+current of the reference side's R_g out of the VREF pin. Its bias is a copy
+of the receiver's IBIAS reference, and PD powers it down, with OUTP and OUTN
+pulled to VSS.
 
 The pins are listed in the following table.
 
@@ -45,6 +65,15 @@ The pins are listed in the following table.
 | VREF  | analog in | half-supply reference, loads only gates |
 | IBIAS | analog in | 10 uA into the pin |
 | RANGE | digital in| VDD selects the high range (86 dBOhm), VSS the low range (66 dBOhm) |
+
+arlight_diff has these pins as well, listed in the following table.
+
+| Pin   | Type      | Function |
+|-------|-----------|----------|
+| VDDO  | supply    | the driver's supply, at VDD |
+| VOCM  | analog in | output common mode, VREF - 0.1 V to VREF + 0.1 V, loads only gates |
+| PD    | digital in| VDD powers the driver down with OUTP and OUTN at VSS, VSS runs it |
+| OUTP, OUTN | analog out | OUTP - OUTN = VREF - OUT, so the difference rises with light; each drives 2 pF to VSS |
 
 ## 2 Results
 
@@ -135,7 +164,7 @@ logic range_high, and OUT and VREF as reals. It advances every STEP_PS
 the model bench writes from block runs of the transistors at a corner: the
 core as a two-port in each range, and the loop's low-pass, OTA, integrating
 node and sink. The equations, the parameters and their block runs are in
-section 8 of the datasheet.
+section 9 of the datasheet.
 
 A parameter file for a corner comes from one command:
 
@@ -158,10 +187,12 @@ each figure to its limit. Only SIGNOFF PASS, its last line, is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two configurations are signed off. signoff/arlight.toml holds the
-receiver's rows, with the extracted core in every bench, the model bench and
-its model_bandwidth row, and two planted circuit faults (the loop's inputs
-swapped, caught by ripple_high, and the high-range feedback capacitor drawn
-too wide, caught by bandwidth). signoff/arlight_core.toml holds the drawn
+receiver's and the driver's rows, with the extracted core in every bench,
+the model bench and its model_bandwidth row, and three planted circuit
+faults (the loop's inputs swapped, caught by ripple_high, the high-range
+feedback capacitor drawn too wide, caught by bandwidth, and a Miller
+capacitor of the driver returned to the wrong output, caught by
+adc_stability_diff). signoff/arlight_core.toml holds the drawn
 core alone: its DRC, LVS and extraction, its bandwidth row at six corners
 and the planted layout fault.
 
@@ -190,7 +221,7 @@ The source tree is organised as shown in the following table.
 
 | Folder    | Contents |
 |-----------|----------|
-| cells/    | one SPICE subcircuit per block: arlight_bias, arlight_amp, arlight_feedback, arlight_loop, arlight_core and the top level arlight |
+| cells/    | one SPICE subcircuit per block: arlight_bias, arlight_amp, arlight_feedback, arlight_loop, arlight_core and the top level arlight; the driver arlight_adc with its amplifier, common-mode feedback and follower (arlight_adc_amp, arlight_adc_cmfb, arlight_adc_buf); and the top level arlight_diff |
 | layout/   | the Magic script that draws arlight_core |
 | model/    | the SystemVerilog model of the receiver, its bandwidth and eye testbenches, and the model bench with its fits (Tcl) |
 | benches/  | plain ngspice testbenches, one per bench of the sign-off configuration, their shared includes, the link stimulus generator, slicer and error counter (Tcl), and the model bench's block-run decks under benches/model/ |

@@ -37,15 +37,17 @@ shown below with the photodiode and load of the testbench.
 ```
 
 Unless another run is named, every figure comes from the sign-off run
-`signoff run signoff/arlight.toml` of commit 13df84d on 2026-12-22, the CI
-run on a fresh clone, which ended SIGNOFF PASS. The sign-off run of commit
-5c7f086, named in places, gave the same tables; the two commits differ in
-the benches only by the step ceilings of the link and power-up benches.
-Both runs simulate the extracted layout of the core (arlight_core,
-capacitance only) with the transistor-level schematics of the bias block
-and the cancellation loop, which carry estimated wire loads. Figures marked
-model come from the SystemVerilog model of section 8, fitted in the same
-run.
+`signoff run signoff/arlight.toml` of commit @RUN@, the CI run on a fresh
+clone, which ended SIGNOFF PASS. It simulates the extracted layout of the
+core (arlight_core, capacitance only) with the transistor-level schematics
+of the bias block, the cancellation loop and the differential driver of
+section 7, which carry estimated wire loads. The ac, dc, noise, thd,
+supply and link testbenches load OUT with the driver as well as with the
+specification's 2 pF and 10 kOhm, so the receiver's figures of section 4
+from those testbenches hold with the driver attached. Figures named with an earlier
+commit come from runs before the driver was added. Figures marked model
+come from the SystemVerilog model of section 9, fitted in the same run,
+whose block runs do not include the driver.
 
 ## 2 Pins
 
@@ -60,6 +62,8 @@ The pins are listed in the following table.
 | VREF  | analog in  | half-supply reference, loads only gates |
 | IBIAS | analog in  | 10 uA into the pin |
 | RANGE | digital in | VDD selects the high range (86 dBOhm), VSS the low range (66 dBOhm) |
+
+The top cell arlight_diff has the driver's pins as well (section 7.2).
 
 ## 3 Operating conditions
 
@@ -184,7 +188,7 @@ The response to a small current step in each range is shown below.
 ![Step response](plots/step.png)
 
 The eye of a PRBS-15 Manchester stream through the model is shown below
-(section 8.4), and a window of the transistor-level link bench follows it.
+(section 9.4), and a window of the transistor-level link bench follows it.
 
 ![Model eye](plots/eye.png)
 
@@ -193,8 +197,8 @@ The eye of a PRBS-15 Manchester stream through the model is shown below
 The plots are made by doc/plots.gp and doc/eye.gp with gnuplot
 from fresh runs, and each names its run and whether it comes from the
 extracted core or the model. The transistor-level plots, and the figures
-quoted in this section, come from `make plots` at commit 5c7f086, and the
-eye from `make eye` as named in section 8.4.
+quoted in this section, come from `make plots` at commit @PLOTS@, and the
+eye from `make eye` as named in section 9.4.
 
 ## 6 Operation
 
@@ -223,7 +227,77 @@ When light arrives in the dark, the integrator slews up from the OTA's
 floor before the loop regulates, and that sets the acquisition time. Both
 times are in section 4.
 
-## 7 Layout
+## 7 Differential output
+
+### 7.1 Driver
+
+arlight_diff adds arlight_adc, a driver for a following ADC. It is a
+fully differential amplifier with gain 1, R_f = R_g = 10 kOhm of
+res_high_po. OUT drives one R_g, and a two-stage follower of VREF drives the
+other, because that resistor carries the summing node's signal current of
+up to about 12 uA, which would otherwise flow through the VREF pin's source
+impedance into the receiver's own reference. OUTP - OUTN = VREF - OUT, so
+the difference rises with light, and the common mode is held at VOCM. Each
+output drives an ADC's 2 pF sampling capacitor.
+
+The summing nodes' common mode, ((OUT + VREF)/2 + VOCM)/2, spans 0.64 to
+0.99 V at 1.62 V and up to 1.17 V at 1.98 V, which neither an lvt NMOS nor
+an lvt PMOS pair covers. The amplifier therefore has a native NMOS pair
+(nfet_03v3_nvt) whose drains sit at the folding nodes, about 0.4 V below
+VDD, so the feedback factor stays 1/2. A folded-cascode first stage drives
+NMOS common-source outputs, with Miller compensation. The common-mode
+feedback senses the outputs through 48 kOhm resistors and compares the
+result with VOCM in a second native pair. Its sense current is summed at a
+node of the amplifier (CMC) and folded into the diode that sets the first
+stage's sinks, and its reference drain sees a replica of that node.
+
+The driver copies the receiver's IBIAS reference into its own mirror and
+draws from its own supply pin, VDDO. With PD at VDD every copy is off, the
+inner nodes are pulled to a rail, and OUTP, OUTN and the follower's output
+are pulled to VSS. PD powers down the driver alone in this release.
+
+### 7.2 Pins
+
+The driver's pins on arlight_diff are listed in the following table.
+
+| Pin   | Type       | Function |
+|-------|------------|----------|
+| VDDO  | supply     | the driver's supply, at VDD |
+| VOCM  | analog in  | output common mode, VREF - 0.1 V to VREF + 0.1 V, loads only gates |
+| PD    | digital in | VDD powers the driver down, VSS runs it |
+| OUTP  | analog out | VOCM + (VREF - OUT)/2, drives 2 pF to VSS |
+| OUTN  | analog out | VOCM - (VREF - OUT)/2, drives 2 pF to VSS |
+
+### 7.3 Characteristics
+
+The driver's figures come from the receiver's own testbenches, which
+instantiate arlight_diff with OUT keeping the specification's 2 pF and
+10 kOhm load, and from a loop-probe testbench (adc_loop) that opens the
+differential loop at the amplifier's inputs, the common-mode loop at CMC
+and the follower at its inverting input, by Middlebrook's double
+injection. The following table gives each figure over the sign-off corners,
+the ambient levels and the mismatch samples of its row. The gain is
+(OUTP - OUTN)/(VREF - OUT) at 1 MHz, the bandwidth is that of OUTP - OUTN
+per unit of photocurrent, and the noise is that of OUTP - OUTN referred to
+IN. The common mode is taken with VOCM at VREF and at VREF +/- 0.1 V.
+
+<!-- driver characteristics: generated by doc/datasheet_table.tcl, do not edit -->
+<!-- end of driver characteristics -->
+
+The differential eye of the link testbench is given in the following
+table. OUTP and OUTN are recorded with OUT in the same run, at 0.5 Vpp, and
+sliced at zero difference at each chip centre after the same search for
+the sampling delay as OUT. The figure is the worst eye margin, the smallest
+difference at a chip centre over the counted period, taken over both
+ambient levels. No chip was in error at any corner.
+
+@EYETABLE@
+
+The differential transimpedance in the dark is shown below.
+
+![Differential transimpedance](plots/transimpedance_diff.png)
+
+## 8 Layout
 
 The core (the amplifier, the feedback network and the range inverter) is
 drawn by layout/arlight_core.tcl from the kit's device generators and
@@ -270,9 +344,9 @@ bias block's schematic, gives the bandwidths in the following table
 The picture is made by doc/layout_plot.py from the layout that
 `make layout` builds.
 
-## 8 Model
+## 9 Model
 
-### 8.1 Equations
+### 9.1 Equations
 
 model/arlight_model.sv is a timed real-number model of the whole receiver
 for Icarus Verilog (`iverilog -g2012`). It advances every STEP_PS (250 ps
@@ -297,7 +371,7 @@ loop's kHz crossover allows. Forward or backward Euler would move the low
 range's bandwidth by 4 to 5% at 250 ps, and an explicit update of the
 photodiode's 50 Ohm diverges above about 45 ps.
 
-### 8.2 Parameters
+### 9.2 Parameters
 
 The parameters come from block runs of the transistors at each corner, made
 by the model bench (model/model_bench.tcl, bench model of
@@ -330,7 +404,7 @@ against the 2 degrees aimed for). The bench then runs the model for its
 own ac on transistors, and prints bw_error_pct, which the model_bandwidth
 row holds within 10% at every corner.
 
-### 8.3 Use
+### 9.3 Use
 
 The module's ports are listed in the following table.
 
@@ -352,7 +426,7 @@ range stops the simulation with an error. The model has no output swing
 limit and no noise, so it serves for small-signal and link behaviour within
 the operating range, not for overload.
 
-### 8.4 Eye
+### 9.4 Eye
 
 `make eye` carries a PRBS-15 Manchester stream at 10 Mb/s (x^15 + x^14 + 1,
 register seeded with ones, bit 0 sent as chips 1,0) through the model in
@@ -379,7 +453,7 @@ eye has no noise; the vertical opening is the eye's inner height at its
 sampling phase. The eye is shown in section 5, and the eye document under
 doc/ describes the measurement and records how the runs went.
 
-## 9 Known limits
+## 10 Known limits
 
 The photodiode's 1.8 pF to VDD injects about 1.1 uA/V of supply ripple into
 IN at 100 kHz, which the 20 kOhm range turns into about -33 dB at OUT before
@@ -388,3 +462,9 @@ stretch row (section 4).
 
 Below the specified 5 uA of ambient, the 120 Hz rejection of the high range
 falls below 40 dB at slow corners, as in section 5.
+
+The driver's bandwidth of OUTP - OUTN keeps 15.7 MHz at ss_hot with 50 uA
+in the high range, against the receiver's own 17.2 MHz, so it leaves about
+4% over the 15 MHz row at the slowest corner. PD powers down the driver
+only. The receiver keeps running, and OUT then carries the driver's gain
+network, 20 kOhm to VSS through the pulled-down outputs.

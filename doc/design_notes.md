@@ -215,3 +215,71 @@ bench were the same to 0.1 mV and the four settling times of the power-up
 bench the same to 3 ns, at a third to a quarter of the time (signoff sim of
 each bench at tt, commit 8d19d66). No row, corner, stimulus or sample count
 changed.
+
+## 22 Driver loop gain against its own gain network
+
+The driver's first cut was a single folded-cascode stage, as the plan
+suggested. Each output is loaded by R_f + R_g, 20 kOhm, so the open-loop
+gain was about gm times 20 kOhm, near 20, and the gain at 1 MHz fell about
+1 dB short of 1 against a 0.5 dB row (block bench of the amplifier with
+ideal sources, outside the project). A second stage was added: NMOS common
+sources with lvt PMOS loads and Miller capacitors of 0.65 pF with 4.5 kOhm
+zero resistors. The gain error is now 0.01 to 0.05 dB.
+
+## 23 Common-mode feedback through a gate voltage latched
+
+A first common-mode feedback drove a PMOS diode whose gate set the folding
+sources. That diode sits near VDD - 0.9 V at ss_cold, below the native
+sense device's gate, so the sense drain fell into triode and the outputs
+latched high. The sense current is now summed at a low-impedance node of
+the amplifier (CMC), held at the folding-node level by a PMOS cascode,
+and folded into the diode that sets the first stage's sinks.
+
+## 24 Output common mode under mismatch
+
+The first working driver held the output common mode within 1 to 16 mV of
+VOCM without mismatch, but 30 samples spread it from -38 to +31 mV against
+the 20 mV row (block bench, five corners). Three causes were found by
+simulation. The CMFB reference drain sat at VDD through 30 kOhm while the
+sense drain sat at CMC, and with the natives' gm/gds near 15 every 0.1 V of
+difference moved the common mode by about 7 mV. The CMFB transconductance,
+one native at 10 uA a side, turned every microampere of current error at CMC
+into several millivolts. The amplifier and the CMFB also had their own IB
+diodes, so the two tails did not share a gate voltage. The fix is a replica
+of CMC's load for the reference drain (XM13, XM14), a 40 uA CMFB tail with
+two W=10 L=0.9 natives a side, and one IB node for both blocks. The block
+bench then gave 4.3 to 5.1 mV of sigma and -11.6 to +14.9 mV at worst over
+30 samples at five corners.
+
+## 25 Common-mode loop margin after the CMFB gain was doubled
+
+Doubling the CMFB's transconductance also doubled the common-mode loop's
+crossover, and with the NCM diode mirrored 1:2 to the sinks the margin fell
+to 37 deg at ff_cold. The mirror is now 1:1, with XM10 at four PB units so
+that 20 uA still folds into NCM. A first try of the 1:1 mirror left the
+cascode XM11 at its old width, so CMC rose by 80 mV, XM10 lost 0.08 V of
+drain voltage and 2 uA, and the common mode moved by -21 mV at ss_hot.
+XM11 was widened to carry 20 uA at the folding cascodes' density. The
+common-mode margin is now 66 to 80 deg in the block bench.
+
+## 26 Follower output impedance at the slow hot corners
+
+The follower was designed for at most 300 Ohm of output impedance at
+15 MHz and gives 361 Ohm at ss_hot and 322 Ohm at ss_hot_low_rc (block
+bench of the follower). That impedance is set by the Miller capacitor over
+the product of the two stages' transconductances, which fall with
+temperature on a fixed 10 uA reference. A 0.3 pF capacitor couples the
+first stage's output onto the gate of the output sink, so that the sink
+pushes with the PMOS above a few MHz, which cut the impedance by about a
+third at no extra current. The remaining error is about 4 mV on 0.5 V at
+15 MHz and costs under 0.1 dB of the driver's gain there, so no further
+change was made.
+
+## 27 A planted fault that the ac bench could not see
+
+The driver's fault was first planted as the follower's inputs swapped.
+The ac bench still read a gain of 0 dB at every corner, because the
+operating point lands on the follower's unstable balance point and the ac
+analysis linearises around it. A positive-feedback slip needs a transient
+or a loop probe to show. The planted fault is now a Miller capacitor
+returned to the wrong output, which the loop-probe bench catches.
