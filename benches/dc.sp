@@ -28,8 +28,8 @@ ipl  pdkl pdal dc {iamb}
 
 .control
 set num_threads=1
-* KLU solves this deck's operating point in about half the time of the
-* default solver, with the same figures.
+* KLU takes about a third less time than the default solver on this
+* deck, with the same figures.
 option klu
 op
 

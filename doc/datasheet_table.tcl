@@ -62,7 +62,7 @@ set characteristics(driver) {
     adc_noise              "noise at IN, 10 kHz to 15 MHz, 50 uA"    high  1 driver
     adc_current            "driver supply current"                   pair  2 driver
     adc_supply             "receiver and driver supply current"      pair  2 driver
-    adc_link               "PRBS-7 bit errors, 0 and 50 uA"          pair  0 driver
+    adc_link               "PRBS-7 bit errors, 0 and 50 uA"          joint 0 driver
 }
 
 if {[llength $argv] != 3} {

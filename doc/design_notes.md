@@ -283,3 +283,22 @@ operating point lands on the follower's unstable balance point and the ac
 analysis linearises around it. A positive-feedback slip needs a transient
 or a loop probe to show. The planted fault is now a Miller capacitor
 returned to the wrong output, which the loop-probe bench catches.
+
+## 28 The driver first doubled the sign-off time
+
+With the driver on OUT, the first whole sign-off run of the receiver's
+configuration (commit d876bda, in the work tree) took 135.6 CPU minutes and
+17.8 minutes on 8 cores, against 61.7 CPU minutes and 8.0 minutes for the
+same configuration at commit 55f49e8 on the same machine. Summed from the
+run folders, the dc bench had grown from 553 to 3252 s, the link bench from
+939 to 1712 s, the thd bench from 892 to 1209 s and the step bench from
+320 to 522 s. Each dc run solved three operating points, one for each VOCM,
+and each needed gmin stepping with the driver in place. The dc bench now
+solves one operating point a run and takes the shifted VOCM as a row of its
+own on the 30 typical samples, the step bench keeps the receiver alone, and
+the dc, link and thd decks use KLU, which gave the same figures in 15 to 33%
+less time. The CI run of commit 9116427 on a fresh clone then took
+12.0 minutes on 8 cores and 78.1 CPU minutes for the whole of .ci/run, and
+the sign-off simulations summed to 3951 s against 3145 s at 55f49e8, so the
+driver adds 13.4 CPU minutes there. Part of that margin comes from KLU,
+which also speeds up what the receiver alone costs.
