@@ -197,7 +197,7 @@ The eye of a PRBS-15 Manchester stream through the model is shown below
 The plots are made by doc/plots.gp and doc/eye.gp with gnuplot
 from fresh runs, and each names its run and whether it comes from the
 extracted core or the model. The transistor-level plots, and the figures
-quoted in this section, come from `make plots` at commit @PLOTS@, and the
+quoted in this section, come from `make plots` at commit d92ee24, and the
 eye from `make eye` as named in section 9.4.
 
 ## 6 Operation
