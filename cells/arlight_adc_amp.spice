@@ -8,7 +8,8 @@
 * ======================================================================
 
 * diode for the 10 uA from IB, the unit the tail counts in. W=8 keeps it
-* in the same width regime as its wide copies, which W=2 was not
+* in the same width regime as its wide copies, because narrow units were
+* seen to copy 7 to 13% off
 XMB0  IB    IB    VSS  VSS sky130_fd_pr__nfet_01v8        W=8     L=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * 1x copy that pulls the PMOS bias branch
@@ -32,8 +33,9 @@ XRPC  PB    PC    VSS      sky130_fd_pr__res_high_po   W=1     L=60
 * tail 8x, 80 uA
 XM0   TAIL  IB    VSS  VSS sky130_fd_pr__nfet_01v8        W=64    L=2    ad=18.56  as=18.56  pd=128.58 ps=128.58
 
-* native pair, four W=10 L=0.5 copies a side because that is the widest
-* bin and the offset sets the area, 10 uA each for about 0.6 mS a side
+* native pair, four W=10 L=0.5 copies a side because W=10 is the widest
+* bin at L=0.5 and the offset sets the area, 10 uA each for about 0.6 mS
+* a side
 XM1A  FN    INP   TAIL VSS sky130_fd_pr__nfet_03v3_nvt    W=10    L=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 XM1B  FN    INP   TAIL VSS sky130_fd_pr__nfet_03v3_nvt    W=10    L=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 XM1C  FN    INP   TAIL VSS sky130_fd_pr__nfet_03v3_nvt    W=10    L=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
