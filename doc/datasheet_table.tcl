@@ -55,7 +55,8 @@ set characteristics(driver) {
     adc_bandwidth          "-3 dB bandwidth of OUTP - OUTN"          pair  1 driver
     adc_swing              "differential swing at 1% THD, 1.62 V"    high  2 driver
     adc_offset             "OUTP - OUTN"                             pair  1 driver
-    adc_cm                 "(OUTP + OUTN)/2 - VOCM"                  pair  1 driver
+    adc_cm                 "(OUTP + OUTN)/2 - VOCM, VOCM at VREF"    pair  1 driver
+    adc_cm_shifted         "same, VOCM at VREF -/+ 0.1 V, tt"        pair  1 driver
     adc_stability_diff     "differential loop phase margin"          pair  1 driver
     adc_stability_cm       "common-mode loop phase margin"           pair  1 driver
     adc_stability_follower "VREF follower phase margin"              pair  1 driver
