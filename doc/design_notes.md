@@ -277,12 +277,19 @@ change was made.
 
 ## 27 A planted fault that the ac bench could not see
 
-The driver's fault was first planted as the follower's inputs swapped.
-The ac bench still read a gain of 0 dB at every corner, because the
-operating point lands on the follower's unstable balance point and the ac
-analysis linearises around it. A positive-feedback slip needs a transient
-or a loop probe to show. The planted fault is now a Miller capacitor
-returned to the wrong output, which the loop-probe bench catches.
+The driver's fault was first planted as the follower's inputs swapped,
+aimed at adc_gain. The ac bench still read a gain of 0 dB at tt and ss_hot,
+because the operating point lands on the follower's unstable balance point
+and the ac analysis linearises around it. The loop-probe bench cannot see
+it either, because it wires the follower itself. The same slip is caught by
+adc_link (127 errors in each range at tt, as the follower runs to a rail in
+the transient) and shows in the dc bench's operating point as 879 mV of
+adc_offset at tt (signoff sim of the link and dc benches on a patched copy
+of commit a2d8777, outside CI). Those are the two longest benches of the
+configuration, so the slip is not a planted [[fault]], and the dc figure
+rests on which solution the operating point finds. The planted fault is a
+Miller capacitor returned to the wrong output, which the short loop-probe
+bench catches.
 
 ## 28 The driver first doubled the sign-off time
 
