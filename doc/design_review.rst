@@ -251,10 +251,12 @@ The findings, their severity and their fixes are listed in the following table.
        instantiate arlight_diff in place of arlight with OUT keeping the
        specification's load. The ac, dc, noise, thd, supply and link
        benches carry the driver, and only its loop gains have a bench of
-       their own (adc_loop, ac analyses). The driver still added more than
-       the plan's 15 CPU minutes (design note 28).
-     - the CI run recorded in the README, with each changed bench timed at
-       tt before and after
+       their own (adc_loop, ac analyses). The first full run still added 71
+       CPU minutes. One operating point per dc run, the step bench without
+       the driver and KLU in the dc, link and thd decks brought the
+       driver's share to 13.4 CPU minutes (design note 28).
+     - the CI run of commit 9116427 on a fresh clone, recorded in the
+       README, and the bench times before and after in design note 28
    * - 22
      - The driver's noise budget of 25 nV/rtHz at the output was below what
        its four 10 kOhm resistors alone give, 26 nV/rtHz at 27 C and
