@@ -19,16 +19,16 @@ vlow  rngl  0 0
 * The bias block's loop outputs are left open. Each is a mirror branch of
 * its own, so the amplifier's current does not depend on them.
 xwh vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xbh vdd 0 ibh iamph iloopnh iloopph arlight_bias
-xch vdd 0 inh outh vrefh iamph rangeh arlight_core
+xbh vdd 0 ibh 0 pdbh iamph iloopnh iloopph arlight_bias
+xch vdd 0 inh outh vrefh iamph rangeh pdbh arlight_core
 iph pdkh pdah dc 0 ac 1
 
 * ----------------------------------------------------------------------
 * low range
 * ----------------------------------------------------------------------
 xwl vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xbl vdd 0 ibl iampl iloopnl ilooppl arlight_bias
-xcl vdd 0 inl outl vrefl iampl rangel arlight_core
+xbl vdd 0 ibl 0 pdbl iampl iloopnl ilooppl arlight_bias
+xcl vdd 0 inl outl vrefl iampl rangel pdbl arlight_core
 ipl pdkl pdal dc 0 ac 1
 
 .control

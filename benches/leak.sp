@@ -11,7 +11,8 @@ vref  vrefs 0 {vdd/2}
 vhigh rngh  0 {vdd}
 
 * The sense input sits 10 mV above OUT, so the OTA sees more than enough
-* output and rests at its floor, as it does in the dark.
+* output and rests at its floor, as it does in the dark. The loop's
+* current out of IN is the sink's, since the low-range injection is off.
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
 xrxh vdd 0 inh outh vrefh ibh rangeh senseh rx_probed
 vsh  senseh outh 10m
@@ -19,8 +20,8 @@ vsh  senseh outh 10m
 .control
 set num_threads=1
 op
-let floor = v(xrxh.xloop.gate)
-let leak = @m.xrxh.xloop.xms.msky130_fd_pr__nfet_01v8[id]*1e6
+let floor = v(xrxh.gate)
+let leak = i(v.xrxh.vsink)*1e6
 echo "ota_floor_v = $&floor"
 echo "sink_leak_ua = $&leak"
 .endc

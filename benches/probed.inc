@@ -1,12 +1,16 @@
 * ----------------------------------------------------------------------
-* probed.inc  receiver with the loop's sense input brought out
+* probed.inc  receiver with the loop's wires brought out
 * ----------------------------------------------------------------------
-* Built from its blocks as in arlight.spice, so that a bench can put a
-* source between OUT and the loop's sense input.
+* Built from its blocks as in arlight.spice, running. A bench can put a
+* source between OUT and the loop's sense input, and reads the loop's
+* current out of IN (vsink) and the boost's current into GATE (vboost)
+* through 0 V sources on the wires between the blocks.
 .subckt rx_probed VDD VSS IN OUT VREF IBIAS RANGE SENSE
-xbias VDD VSS IBIAS iamp iloopn iloopp arlight_bias
-xcore VDD VSS IN OUT VREF iamp RANGE arlight_core
-xloop VDD VSS IN SENSE VREF iloopn iloopp RANGE arlight_loop
+xbias  VDD VSS IBIAS VSS pdb iamp iloopn iloopp arlight_bias
+xcore  VDD VSS IN OUT VREF iamp RANGE pdb       arlight_core
+xloop  VDD VSS insink SENSE VREF iloopn iloopp RANGE VSS pdb gate boost arlight_loop
+vsink  IN    insink 0
+vboost boost gate   0
 CW1 IN   VSS 15f
 CW2 OUT  VSS 20f
 CW3 VREF VSS 10f

@@ -13,11 +13,11 @@ vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh arlight
+xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight
 iph  pdkh pdah dc {iamb} ac 1
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel arlight
+xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight
 ipl  pdkl pdal dc {iamb} ac 1
 
 .control

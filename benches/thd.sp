@@ -24,7 +24,7 @@ isig pdkh pdah dc 0 sin(0 1u 1meg)
 set num_threads=1
 * KLU takes about 15% less time than the default solver on this deck.
 option klu
-save outh outph outnh
+save outh outph outnh xrxh.xrx.gate
 
 * drive for 1.0 Vpp at this corner
 ac lin 1 1meg 1meg
@@ -58,6 +58,10 @@ while run le 17
   tran 0.5n 6u
   let diff = v(outph) - v(outnh)
   fourier 1meg v(outh) diff
+  meas tran gate_start find v(xrxh.xrx.gate) at=0
+  meas tran gate_mean avg v(xrxh.xrx.gate) from=5u to=6u
+  let gate_shift = (gate_mean - gate_start)*1e3
+  set gate_text = "$&gate_shift"
   foreach index 1 2
     set name = "thd{$&run}{$index}"
     let thd_now = $name
@@ -72,6 +76,9 @@ while run le 17
   let vpp_out = $vpp_text_1
   let thd_diff = $thd_text_2
   let vpp_diff = $vpp_text_2
+  if run = 1
+    let gate_shift_1v = $gate_text
+  end
 
   foreach signal out diff
     if run = 1
@@ -114,6 +121,11 @@ foreach signal out diff
   end
 end
 echo "thd_pct = $&thd_at_1v_out"
+
+* The 1 MHz sine leaves more on LP than the boost's dead zone holds, so
+* the integrating node's mean shift over the last period of the 1.0 Vpp
+* run is printed.
+echo "gate_shift_mv = $&gate_shift_1v"
 echo "swing_vpp = $&swing_out"
 echo "adc_thd_pct = $&thd_at_1v_diff"
 echo "adc_swing_vpp = $&swing_diff"

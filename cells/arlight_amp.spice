@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * arlight_amp.spice  two-stage Miller amplifier for the core
 * ----------------------------------------------------------------------
-.subckt arlight_amp VDD VSS INN INP OUT IB
+.subckt arlight_amp VDD VSS INN INP OUT IB PDB
 
 * ======================================================================
 * bias
@@ -40,6 +40,14 @@ XM5   OUT   X     VDD  VDD sky130_fd_pr__pfet_01v8     W=197 L=0.5 ad=57.13  as=
 
 * current-source load, 52 units for 520 uA
 XM6   OUT   IB    VSS  VSS sky130_fd_pr__nfet_01v8     W=416 L=1   ad=120.64 as=120.64 pd=832.58 ps=832.58
+
+* ======================================================================
+* power-down
+* ======================================================================
+
+* X to VDD, so that XM5 is off while IB carries no current
+* Minimum width at L=0.5 keeps the load on X and the leakage at 125 C small.
+XMPD  X     PDB   VDD  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ======================================================================
 * compensation

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * arlight_loop.spice  ambient-light cancellation loop
 * ----------------------------------------------------------------------
-.subckt arlight_loop VDD VSS IN OUT VREF IBN IBP RANGE
+.subckt arlight_loop VDD VSS IN OUT VREF IBN IBP RANGE PD PDB GATE BOOST
 
 * ======================================================================
 * bias
@@ -9,89 +9,89 @@
 
 * nmos reference, five unit diodes at 2 uA each
 * W=4 L=2 units so that series stacks of the same unit divide the current
-XMND1 IBN  IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMND2 IBN  IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMND3 IBN  IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMND4 IBN  IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMND5 IBN  IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMND1  IBN    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMND2  IBN    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMND3  IBN    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMND4  IBN    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMND5  IBN    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * pmos reference, five unit diodes at 2 uA each
 * lvt because a standard pmos needs 1.3 V of V_SG at ss_cold, which leaves
 * IBP below the 0.35 V compliance of the bias block
-XMPD1 IBP  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPD2 IBP  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPD3 IBP  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPD4 IBP  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMPD5 IBP  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMPD1  IBP    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMPD2  IBP    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMPD3  IBP    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMPD4  IBP    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMPD5  IBP    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * pmos cascode gate, 1 uA from two nmos units in series
 * W=1 L=3 sets V_SG about 0.25 V above the cascodes, the folding sources' headroom
-XMBP  VBPC VBPC VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=1  L=3  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMBP1 VBPC IBN  bp1  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMBP2 bp1  IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMBP   VBPC   VBPC   VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=1   L=3    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMBP1  VBPC   IBN    bp1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMBP2  bp1    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * nmos cascode gate, 1 uA from two pmos units in series
 * W=1 L=11 puts VBNC near 0.85 V, above the mirror's 0.2 V saturation voltage
-XMBN  VBNC VBNC VSS  VSS sky130_fd_pr__nfet_01v8     W=1  L=11 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMBN1 VBNC IBP  bn1  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMBN2 bn1  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMBN   VBNC   VBNC   VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=11   ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMBN1  VBNC   IBP    bn1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMBN2  bn1    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ======================================================================
 * low-pass filter of OUT
 * ======================================================================
 
 * 40 kOhm and 10 pF for a 400 kHz pole
-XRLP1 OUT  lp1  VSS sky130_fd_pr__res_high_po W=2 L=122.1
-XRLP2 lp1  LP   VSS sky130_fd_pr__res_high_po W=2 L=122.1
-XCLP  LP   VSS  sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+XRLP1  OUT    lp1    VSS    sky130_fd_pr__res_high_po   W=2 L=122.1
+XRLP2  lp1    LP     VSS    sky130_fd_pr__res_high_po   W=2 L=122.1
+XCLP   LP     VSS    sky130_fd_pr__cap_mim_m3_1  W=70 L=70
 
 * ======================================================================
 * error ota
 * ======================================================================
 
 * tail, five nmos units in series for 0.4 uA
-XMT1  TAIL IBN  t1   VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMT2  t1   IBN  t2   VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMT3  t2   IBN  t3   VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMT4  t3   IBN  t4   VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMT5  t4   IBN  VSS  VSS sky130_fd_pr__nfet_01v8     W=4  L=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMT1   TAIL   IBN    t1     VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMT2   t1     IBN    t2     VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMT3   t2     IBN    t3     VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMT4   t3     IBN    t4     VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMT5   t4     IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * input pair
 * lvt nmos in weak inversion leaves 0.3 V for the tail at VREF = 0.81 V.
 * A pmos pair would need more V_SG than the 0.81 V above VREF at ss_cold.
 * 0.2 uA each gives g_m near 5 uS, and 40 um2 keeps the pair's offset near 1 mV
-XMI1  FL   VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4  ad=2.9   as=2.9   pd=20.58  ps=20.58
-XMI2  FR   LP   TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4  ad=2.9   as=2.9   pd=20.58  ps=20.58
+XMI1   FL     VREF   TAIL   VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
+XMI2   FR     LP     TAIL   VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * folding sources, three pmos units in series for 0.67 uA
 * the long stack keeps g_m/I low, so their mismatch adds little offset
-XMF1  FL   IBP  fl1  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMF2  fl1  IBP  fl2  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMF3  fl2  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMF4  FR   IBP  fr1  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMF5  fr1  IBP  fr2  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMF6  fr2  IBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=8  L=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMF1   FL     IBP    fl1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMF2   fl1    IBP    fl2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMF3   fl2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMF4   FR     IBP    fr1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMF5   fr1    IBP    fr2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMF6   fr2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * cascodes
-XMC1  DL   VBPC FL   VDD sky130_fd_pr__pfet_01v8_lvt W=4  L=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMC2  GATE VBPC FR   VDD sky130_fd_pr__pfet_01v8_lvt W=4  L=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMC3  DL   VBNC NL   VSS sky130_fd_pr__nfet_01v8     W=4  L=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMC4  GATE VBNC NR   VSS sky130_fd_pr__nfet_01v8     W=4  L=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMC1   DL     VBPC   FL     VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMC2   GATE   VBPC   FR     VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMC3   DL     VBNC   NL     VSS sky130_fd_pr__nfet_01v8     W=4   L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMC4   GATE   VBNC   NR     VSS sky130_fd_pr__nfet_01v8     W=4   L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * wide-swing mirror
 * W=2 L=20 runs at about 0.2 V overdrive for the same reason as the folding sources
-XMM1  NL   DL   VSS  VSS sky130_fd_pr__nfet_01v8     W=2  L=20 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMM2  NR   DL   VSS  VSS sky130_fd_pr__nfet_01v8     W=2  L=20 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMM1   NL     DL     VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=20   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMM2   NR     DL     VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=20   ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * integrating capacitor
 * 36 pF in the high range, 12 pF in the low range once RANGE opens XMSC
-XCIA1 GATE VSS  sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XCIA2 GATE VSS  sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XCIB1 GATE CB   sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XCIB2 GATE CB   sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XCIB3 GATE CB   sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XCIB4 GATE CB   sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XMSC  CB   RANGE VSS VSS sky130_fd_pr__nfet_01v8     W=10 L=0.15 ad=2.9  as=2.9   pd=20.58  ps=20.58
+XCIA1  GATE   VSS    sky130_fd_pr__cap_mim_m3_1  W=55 L=55
+XCIA2  GATE   VSS    sky130_fd_pr__cap_mim_m3_1  W=55 L=55
+XCIB1  GATE   CB     sky130_fd_pr__cap_mim_m3_1  W=55 L=55
+XCIB2  GATE   CB     sky130_fd_pr__cap_mim_m3_1  W=55 L=55
+XCIB3  GATE   CB     sky130_fd_pr__cap_mim_m3_1  W=55 L=55
+XCIB4  GATE   CB     sky130_fd_pr__cap_mim_m3_1  W=55 L=55
+XMSC   CB     RANGE  VSS    VSS sky130_fd_pr__nfet_01v8     W=10  L=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ======================================================================
 * sink
@@ -99,13 +99,13 @@ XMSC  CB   RANGE VSS VSS sky130_fd_pr__nfet_01v8     W=10 L=0.15 ad=2.9  as=2.9 
 
 * W=60 L=1 carries 315 uA with the gate at 1.22 V at ss_cold, and leaks
 * under 50 nA with the ota at its floor at ff and 125 C
-XMS   IN   GATE SRC  VSS sky130_fd_pr__nfet_01v8     W=60 L=1  ad=17.4  as=17.4  pd=120.58 ps=120.58
+XMS    IN     GATE   SRC    VSS sky130_fd_pr__nfet_01v8     W=60  L=1    ad=17.4  as=17.4  pd=120.58 ps=120.58
 
 * degeneration, 4.2 kOhm high range, 1 kOhm low range
 * 4.2 kOhm keeps 0.4 V across the sink at 80 uA at ss_hot (res high, 125 C)
-XRSA  SRC  MID  VSS sky130_fd_pr__res_high_po W=4 L=10
-XRSB  MID  VSS  VSS sky130_fd_pr__res_high_po W=4 L=39.5
-XMSR  MID  RANGEB VSS VSS sky130_fd_pr__nfet_01v8    W=20 L=0.15 ad=5.8  as=5.8   pd=40.58  ps=40.58
+XRSA   SRC    MID    VSS    sky130_fd_pr__res_high_po   W=4 L=10
+XRSB   MID    VSS    VSS    sky130_fd_pr__res_high_po   W=4 L=39.5
+XMSR   MID    RANGEB VSS    VSS sky130_fd_pr__nfet_01v8     W=20  L=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * ======================================================================
 * low-range injection
@@ -113,15 +113,216 @@ XMSR  MID  RANGEB VSS VSS sky130_fd_pr__nfet_01v8    W=20 L=0.15 ad=5.8  as=5.8 
 
 * 15 uA into IN keeps the sink conducting at 0 to 5 uA of ambient
 * L=1 on the switch keeps its leakage into IN low in the high range
-XMJS  INJ  RANGE VDD VDD sky130_fd_pr__pfet_01v8     W=20 L=1  ad=5.8   as=5.8   pd=40.58  ps=40.58
-XMJ   IN   IBP  INJ  VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=4  ad=19.14 as=19.14 pd=132.58 ps=132.58
+XMJS   INJ    RANGE  VDD    VDD sky130_fd_pr__pfet_01v8     W=20  L=1    ad=5.8   as=5.8   pd=40.58  ps=40.58
+XMJ    IN     IBP    INJ    VDD sky130_fd_pr__pfet_01v8_lvt W=66  L=4    ad=19.14 as=19.14 pd=132.58 ps=132.58
 
 * ======================================================================
 * range inverter
 * ======================================================================
 
-XMRP  RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8   W=2  L=0.15 ad=0.58 as=0.58  pd=4.58   ps=4.58
-XMRN  RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8   W=1  L=0.15 ad=0.29 as=0.29  pd=2.58   ps=2.58
+XMRP   RANGEB RANGE  VDD    VDD sky130_fd_pr__pfet_01v8     W=2   L=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMRN   RANGEB RANGE  VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ======================================================================
+* acquisition boost
+* ======================================================================
+
+* Each side compares one pair current with a threshold of one more unit
+* chain than its tails carry, so the dead zone is that chain's current
+* times the degeneration. Inside it the output diode is held off and BOOST
+* carries leakage only.
+
+* discharge tails, two chains of three IBN units each
+XMDA1  DSA    IBN    da1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA2  da1    IBN    da2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA3  da2    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA4  DSA    IBN    da3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA5  da3    IBN    da4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA6  da4    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB1  DSB    IBN    db1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB2  db1    IBN    db2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB3  db2    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB4  DSB    IBN    db3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB5  db3    IBN    db4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB6  db4    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* discharge pair, lvt nmos for LP above VREF
+* The VREF side leaves its tail 0.3 V at ss_cold, and the LP side's source
+* rises with LP.
+XMDP1  DDA    LP     DSA    VSS sky130_fd_pr__nfet_01v8_lvt W=40  L=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
+XMDP2  VDD    VREF   DSB    VSS sky130_fd_pr__nfet_01v8_lvt W=40  L=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* discharge degeneration, twelve units for about 0.56 MOhm
+XRD1   DSA    dr1    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD2   dr1    dr2    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD3   dr2    dr3    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD4   dr3    dr4    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD5   dr4    dr5    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD6   dr5    dr6    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD7   dr6    dr7    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD8   dr7    dr8    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD9   dr8    dr9    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD10  dr9    dr10   VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD11  dr10   dr11   VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRD12  dr11   DSB    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+
+* discharge pair current to the threshold node
+XMDM1  DDA    DDA    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=16  L=12   ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMDM2  DTH    DDA    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=16  L=12   ad=4.64  as=4.64  pd=32.58  ps=32.58
+
+* discharge threshold, the tail's chains and one chain of twelve units
+XMDH1  DTH    IBN    dh1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH2  dh1    IBN    dh2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH3  dh2    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH4  DTH    IBN    dh3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH5  dh3    IBN    dh4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH6  dh4    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH7  DTH    IBN    dz1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH8  dz1    IBN    dz2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH9  dz2    IBN    dz3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH10 dz3    IBN    dz4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH11 dz4    IBN    dz5    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH12 dz5    IBN    dz6    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH13 dz6    IBN    dz7    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH14 dz7    IBN    dz8    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH15 dz8    IBN    dz9    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH16 dz9    IBN    dz10   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH17 dz10   IBN    dz11   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH18 dz11   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* discharge output mirror, 1:5 high range, 2:5 low range
+XMDO0  DTH    DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDO1  BOOST  DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDO2  BOOST  DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDO3  BOOST  DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDO4  BOOST  DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDO5  BOOST  DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDL   DTH    DTH    dls    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDS   dls    RANGEB VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMDE   DTH    ENB    VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* charge tails, two chains of three IBP units each
+XMCA1  CSA    IBP    ca1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCA2  ca1    IBP    ca2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCA3  ca2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCA4  CSA    IBP    ca3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCA5  ca3    IBP    ca4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCA6  ca4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCB1  CSB    IBP    cb1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCB2  cb1    IBP    cb2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCB3  cb2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCB4  CSB    IBP    cb3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCB5  cb3    IBP    cb4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCB6  cb4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* charge pair, lvt pmos for LP below VREF
+* Each device sits in its own well tied to its source. The lower V_SG
+* leaves the tails 0.2 V at ss_cold.
+XMCP1  CDA    LP     CSA    CSA sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5  ad=29    as=29    pd=200.58 ps=200.58
+XMCP2  VSS    VREF   CSB    CSB sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5  ad=29    as=29    pd=200.58 ps=200.58
+
+* charge degeneration
+XRC1   CSA    cr1    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC2   cr1    cr2    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC3   cr2    cr3    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC4   cr3    cr4    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC5   cr4    cr5    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC6   cr5    cr6    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC7   cr6    cr7    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC8   cr7    cr8    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC9   cr8    cr9    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC10  cr9    cr10   VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC11  cr10   cr11   VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+XRC12  cr11   CSB    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
+
+* charge pair current to the threshold node
+* A diode would hold CDA near 0.5 V and push the LP side into triode with
+* LP near VSS at ss_hot. XMCK1 holds CDA near 0.2 V instead, and XMCM1
+* carries the pair current plus the 0.4 uA of XMCF, which the threshold's
+* last chain returns. XMCK2 gives XMCM2 the same drain voltage.
+XMCM1  CDA    CG     VSS    VSS sky130_fd_pr__nfet_01v8     W=8   L=6    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCM2  CX     CG     VSS    VSS sky130_fd_pr__nfet_01v8     W=8   L=6    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCK1  CG     VBNC   CDA    VSS sky130_fd_pr__nfet_01v8     W=1   L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMCK2  CTH    VBNC   CX     VSS sky130_fd_pr__nfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCF1  CG     IBP    cf1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCF2  cf1    IBP    cf2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCF3  cf2    IBP    cf3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCF4  cf3    IBP    cf4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCF5  cf4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* charge threshold, the tail's chains, one chain of twelve units and a
+* copy of XMCF
+XMCH1  CTH    IBP    ch1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH2  ch1    IBP    ch2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH3  ch2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH4  CTH    IBP    ch3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH5  ch3    IBP    ch4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH6  ch4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH7  CTH    IBP    cz1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH8  cz1    IBP    cz2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH9  cz2    IBP    cz3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH10 cz3    IBP    cz4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH11 cz4    IBP    cz5    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH12 cz5    IBP    cz6    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH13 cz6    IBP    cz7    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH14 cz7    IBP    cz8    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH15 cz8    IBP    cz9    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH16 cz9    IBP    cz10   VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH17 cz10   IBP    cz11   VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH18 cz11   IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH19 CTH    IBP    cy1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH20 cy1    IBP    cy2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH21 cy2    IBP    cy3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH22 cy3    IBP    cy4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCH23 cy4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* charge output mirror, 1:5 high range, 2:5 low range
+XMCO0  CTH    CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCO1  BOOST  CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCO2  BOOST  CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCO3  BOOST  CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCO4  BOOST  CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCO5  BOOST  CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCL   CTH    CTH    cls    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMCS   cls    RANGE  VDD    VDD sky130_fd_pr__pfet_01v8     W=2   L=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMCE   CTH    EN     VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ======================================================================
+* boost enable
+* ======================================================================
+
+* 0.4 uA into 2.5 pF reaches the inverter threshold about 5 us after PD
+* falls or VDD rises, once the core and LP have recovered.
+XMER1  RAMP   IBP    er1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMER2  er1    IBP    er2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMER3  er2    IBP    er3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMER4  er3    IBP    er4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMER5  er4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XCER   RAMP   VSS    sky130_fd_pr__cap_mim_m3_1  W=35 L=35
+XMEZ   RAMP   PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMEP1  ENB    RAMP   VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMEN1  ENB    RAMP   VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMEP2  EN     ENB    VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMEN2  EN     ENB    VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ======================================================================
+* power-down
+* ======================================================================
+
+* bias and cascode gates to their off rails
+XMPN1  IBN    PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPN2  VBNC   PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPN3  DL     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPN4  NL     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPN7  CG     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPP1  IBP    PDB    VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPP2  VBPC   PDB    VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* FR low and NR high reverse-bias the cascodes on GATE, so that GATE leaks
+* picoamperes at 125 C.
+XMPN5  FL     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPN6  FR     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPP3  NR     PDB    VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * wire load estimates, removed once drawn
 CW1 IN   VSS 10f

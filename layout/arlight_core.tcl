@@ -78,6 +78,7 @@ set pairu  [device sky130_fd_pr__nfet_01v8_lvt w 7.5  l 0.5 nf 4  guard 1 viagb 
 set paird  [device sky130_fd_pr__nfet_01v8_lvt w 7.5  l 0.5 nf 2  guard 1 viagb 100 topc 1 botc 0]
 set mirru  [device sky130_fd_pr__pfet_01v8     w 7.25 l 0.5 nf 2  guard 1 viagt 100 topc 0 botc 1]
 set outp   [device sky130_fd_pr__pfet_01v8     w 7.3  l 0.5 nf 27 guard 1 viagt 100 topc 0 botc 1]
+set pdpull [device sky130_fd_pr__pfet_01v8     w 0.42 l 0.5 nf 1  guard 1 viagt 100 topc 0 botc 1]
 set rzero  [device sky130_fd_pr__res_high_po_0p69 w 1 l 2 wmin 1 wmax 1 viagb 100]
 # One narrow top-plate contact column, because Magic counts metal4 over the
 # bottom plate as stray capacitance although the top plate lies between.
@@ -250,6 +251,28 @@ v2 $x_x2 [expr {$py + 1.2}]
 v1 $x_x2 [expr {$pmy - 3.79}]
 v2 $x_x2 [expr {$pmy - 3.79}]
 vbar metal3 $x_x2 [expr {$py + 1.2}] [expr {$rzy - 2.03}] 0.4
+
+# ----------------------------------------------------------------------
+# power-down pull-up on X
+# ----------------------------------------------------------------------
+# The well overlaps the mirror's, so the two are one VDD well.
+set pdx   [expr {$x_x - 0.395}]
+set pdy   [expr {$pmy + 5.65}]
+set pdb_y [expr {$pdy - 0.35}]
+place $pdpull $pdx $pdy
+
+# source to its ring, ring down to the VDD rail
+vbar metal1 [expr {$pdx - 0.395}] [expr {$pdy + 0.3}] [expr {$pdy + 0.85}] 0.23
+vbar metal1 [expr {$pdx - 0.97}]  [expr {$pmy + 4.3}] [expr {$pdy + 0.87}] 0.23
+
+# drain up the X spine
+v1 $x_x [expr {$pdy + 0.18}]
+v2 $x_x [expr {$pdy + 0.18}]
+vbar metal3 $x_x [expr {$pmy + 1.0}] [expr {$pdy + 0.18}] 0.4
+
+# gate out to the PDB pin
+v1 $pdx $pdb_y
+hbar metal2 [expr {$x_vss - 1.0}] $pdx $pdb_y 0.3
 
 # ----------------------------------------------------------------------
 # compensation
@@ -554,6 +577,7 @@ pin OUT   metal3 [expr {$x_out - 0.3}] [expr {$y1 + 0.7}]      [expr {$x_out + 0
 pin VREF  metal2 [expr {$x_vss - 1.0}] [expr {$vref_y - 0.15}] [expr {$x_vss - 0.6}] [expr {$vref_y + 0.15}]
 pin IB    metal3 [expr {$x_ib - 0.2}]  [expr {$y1 + 3.9}]      [expr {$x_ib + 0.2}]  [expr {$y1 + 4.3}]
 pin RANGE metal2 $fx [expr {$fb_range_in_y - 0.2}] [expr {$fx + 0.3}] [expr {$fb_range_in_y + 0.2}]
+pin PDB   metal2 [expr {$x_vss - 1.0}] [expr {$pdb_y - 0.15}]  [expr {$x_vss - 0.6}] [expr {$pdb_y + 0.15}]
 
 select top cell
 gds write arlight_core

@@ -22,9 +22,12 @@ vlow  rngl  0 0
 ibias  VDD IBIAS 10u
 rvref  VREFS VREF  1k noisy=0
 rrange RANGES RANGE 1k noisy=0
-* The amplifier's mirror output goes to ground, since an open one would float
-xbias VDD 0 IBIAS 0 iloopn iloopp arlight_bias
-xloop VDD 0 IN OUT VREF iloopn iloopp RANGE arlight_loop
+* The amplifier's mirror output goes to ground, since an open one would
+* float. The boost's pin joins GATE through a 0 V source, as at the top
+* level, so that a deck that holds GATE can take the boost's current out.
+xbias VDD 0 IBIAS 0 pdb 0 iloopn iloopp arlight_bias
+xloop VDD 0 IN OUT VREF iloopn iloopp RANGE 0 pdb GATE BOOST arlight_loop
+vboost BOOST GATE 0
 .ends loop_port
 
 * ----------------------------------------------------------------------
@@ -34,7 +37,7 @@ xloop VDD 0 IN OUT VREF iloopn iloopp RANGE arlight_loop
 * and one on OUT, so that no two AC sources share an instance.
 .subckt loop_ac VDD VREFS RANGES LEVEL=0 GATE=0 IN=0 OUT=0
 xport VDD in out VREFS RANGES loop_port
-vg  xport.xloop.gate 0 dc {LEVEL} ac {GATE}
+vg  xport.gate 0 dc {LEVEL} ac {GATE}
 vin in  0 dc {vdd/2} ac {IN}
 vo  out 0 dc {vdd/2} ac {OUT}
 .ends loop_ac
@@ -73,8 +76,8 @@ vinmu inmu  0 {vdd/2}
 vinmd inmd  0 {vdd/2}
 vomu  outmu 0 {vdd/2-0.2}
 vomd  outmd 0 {vdd/2+0.2}
-vgmu  xmu.xloop.gate 0 {vdd/2}
-vgmd  xmd.xloop.gate 0 {vdd/2}
+vgmu  xmu.gate 0 {vdd/2}
+vgmd  xmd.gate 0 {vdd/2}
 
 .control
 set num_threads=1
@@ -84,13 +87,13 @@ save all
 
 * output limits
 op
-let gate_max_h = v(xuh.xloop.gate)
-let gate_max_l = v(xul.xloop.gate)
-let gate_min_h = v(xdh.xloop.gate)
-let gate_min_l = v(xdl.xloop.gate)
+let gate_max_h = v(xuh.gate)
+let gate_max_l = v(xul.gate)
+let gate_min_h = v(xdh.gate)
+let gate_min_l = v(xdl.gate)
 wrdata limits.txt gate_max_h gate_max_l gate_min_h gate_min_l
-let up_h = i(vgmu)
-let down_h = i(vgmd)
+let up_h = i(vgmu) - i(v.xmu.vboost)
+let down_h = i(vgmd) - i(v.xmd.vboost)
 wrdata drive.txt up_h down_h
 
 * admittances at the operating point

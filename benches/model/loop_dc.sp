@@ -20,9 +20,12 @@ vlow  rngl  0 0
 ibias  VDD IBIAS 10u
 rvref  VREFS VREF  1k noisy=0
 rrange RANGES RANGE 1k noisy=0
-* The amplifier's mirror output goes to ground, since an open one would float
-xbias VDD 0 IBIAS 0 iloopn iloopp arlight_bias
-xloop VDD 0 IN OUT VREF iloopn iloopp RANGE arlight_loop
+* The amplifier's mirror output goes to ground, since an open one would
+* float. The boost's pin joins GATE through a 0 V source, as at the top
+* level, so that a deck that holds GATE can take the boost's current out.
+xbias VDD 0 IBIAS 0 pdb 0 iloopn iloopp arlight_bias
+xloop VDD 0 IN OUT VREF iloopn iloopp RANGE 0 pdb GATE BOOST arlight_loop
+vboost BOOST GATE 0
 .ends loop_port
 
 * ----------------------------------------------------------------------
@@ -37,8 +40,8 @@ vish  insh 0 {vdd/2}
 visl  insl 0 {vdd/2}
 vosh  osh  0 {vdd/2}
 vosl  osl  0 {vdd/2}
-vgsh  xsh.xloop.gate gsw 0
-vgsl  xsl.xloop.gate gsw 0
+vgsh  xsh.gate gsw 0
+vgsl  xsl.gate gsw 0
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ vlow  rngl  0 0
 * ----------------------------------------------------------------------
 .subckt rx_ac VDD VREFS RANGES OUT IAMB=0
 xw  VDD 0 in OUT vref ibias range pdk pda VREFS RANGES rx_world
-xrx VDD 0 in OUT vref ibias range arlight
+xrx VDD 0 in OUT vref ibias range 0 arlight
 ip  pdk pda dc {IAMB} ac 1
 .ends rx_ac
 
