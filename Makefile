@@ -81,13 +81,14 @@ PLOTS_SIM    := build/signoff/arlight.sim
 PLOTS_JOBS   ?= 2
 
 plots: layout-plot
-	rm -rf $(addprefix $(PLOTS_SIM).,ac noise ripple step link)
+	rm -rf $(addprefix $(PLOTS_SIM).,ac noise ripple step link powerup)
 	signoff sim $(CONFIG) ac     -j $(PLOTS_JOBS) --corner tt,ss_hot,ff_cold --samples 0 --at iamb=0
 	signoff sim $(CONFIG) noise  -j $(PLOTS_JOBS) --corner tt --samples 0 --at iamb=0,1u,2u,5u,10u,20u,50u
 	signoff sim $(CONFIG) ripple -j $(PLOTS_JOBS) --corner tt,ss_hot --samples 0 --at iamb=1u,2u,5u,10u,20u,50u \
 	  || [ $$? -eq 1 ]
 	signoff sim $(CONFIG) step   -j $(PLOTS_JOBS) --corner tt --samples 0
 	signoff sim $(CONFIG) link   -j $(PLOTS_JOBS) --corner tt
+	signoff sim $(CONFIG) powerup -j $(PLOTS_JOBS) --corner tt
 	gnuplot -e "sim='$(PLOTS_SIM)'; out='doc/plots'; commit='$(PLOTS_COMMIT)'" doc/plots.gp
 
 # layout picture for the datasheet, outside CI

@@ -17,8 +17,13 @@ of case 16 is in the sign-off configuration and layout of the drawn core,
 and those of cases 17 to 20 are in the model, its bench and its tests.
 Cases 21 and 22 are cases 22 and 23 of the review of the modes (Design
 review of the architecture, section Review of the modes), whose fixes are in
-the differential driver and its benches. The last column names the bench,
-row or run that shows the fix.
+the differential driver and its benches. Cases 23 to 25 are cases 19 to 21
+of the same review, and cases 26 and 27 are cases 27 and 30 of the review
+of the drawn IP and the sampling ADC (Design review of the architecture,
+section Review of the drawn IP and the sampling ADC). Their fixes are in
+the power-down of every block, the acquisition boost of the loop and the
+testbenches that judge them. The last column names the bench, row or run
+that shows the fix.
 
 2 Findings
 ==========
@@ -265,6 +270,60 @@ The findings, their severity and their fixes are listed in the following table.
      - The budget is 45 nV/rtHz at the output, 9 nA or less at IN in the
        high range, about 16 nA in all.
      - adc_noise in the noise bench
+   * - 23
+     - In power-down, pulling PB to VDD starves NC, which only a PMOS copy
+       from PB feeds. The reference's cascode turns off, IBIAS stops being
+       a diode, and the bench's source drives the pin to its clamp above
+       VDD while the IBIAS copies draw 0.1 to 1 mA against the pull-ups. If
+       NC is kept up, the 10 uA of IBIAS still comes from VDD in a supply
+       bench that feeds IBIAS from it.
+     - high
+     - NC is held at VDD in power-down and its own diode is cut, so the
+       reference stays a diode. Every NMOS copy of IBIAS is cut by a switch
+       in its source, with an always-on dummy switch under the reference,
+       and PB and PC go to VDD. The power-down rows feed IBIAS from the
+       bench's own source and read the IP's supply pins alone.
+     - pd_supply, pd_supply_corners and pd_ibias in the powerup bench
+   * - 24
+     - With IAMP at zero, X is pulled up only by leakage, so the amplifier
+       stays a feedback loop biased by leakage that holds IN near VREF and
+       feeds the load about 90 uA at every corner.
+     - high
+     - A PMOS from X to VDD, driven by PDB, turns the output device off. It
+       is drawn into the core's layout, and the core's sign-off and the
+       model's two-port fits were run again with it.
+     - pd_supply; core_bandwidth in the core's configuration, at
+       ff_hot_high_rc too; model_bandwidth
+   * - 25
+     - The plan put the data's ripple on LP at 20 mV, but the Manchester
+       stream's 100 ns half-periods leave about 31 mV at 0.5 Vpp and 62 mV
+       at 1.0 Vpp through the 0.4 us low-pass. A dead zone set by a
+       weak-inversion current ratio moves 1.7 times from -40 to 125 C.
+     - medium
+     - The dead zone is the threshold current of a degenerated pair times
+       its resistor, between 80 and 150 mV at every corner and mismatch
+       sample, and the link runs read what the stream leaves on LP and the
+       boost's own current.
+     - dead_zone, dead_zone_mismatch, boost_quiet and boost_quiet_full
+   * - 26
+     - The leak bench read the sink's drain current as a device parameter,
+       which extraction renumbers once the loop is drawn, and a dead-zone
+       bench that read the boost's devices would break alike.
+     - high
+     - Currents between blocks are read through 0 V sources on the wires
+       that join them. The probe include puts one between the core's IN and
+       the loop's IN, and the loop's GATE and BOOST pins meet at the top
+       level so that a testbench can put one between them.
+     - sink_leakage in the leak bench, dead_zone in the boost bench,
+       boost_quiet_full in the link bench
+   * - 27
+     - A 1 MHz sine of 1.0 Vpp leaves about 0.19 V on LP, beyond any dead
+       zone that fits the eye, so the boost acts in the thd run.
+     - medium
+     - The thd run prints the integrating node's mean shift over the last
+       period of its 1.0 Vpp run, and thd and swing are judged with the
+       boost in place.
+     - gate_shift, thd and swing in the thd bench
 
 3 Checked and found to hold
 ===========================

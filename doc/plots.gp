@@ -35,6 +35,7 @@ do for [run in "tt_iamb_0 tt_iamb_50u"] {
 do for [side in "high low"] {
   files = files." ".runs("link")."/tt_iamb_50u/link_".side.".txt"
 }
+files = files." ".runs("powerup")."/tt/acquisition.txt"
 files = files." ".values("noise")." ".values("ripple")
 
 do for [file in files] {
@@ -186,3 +187,22 @@ set key top left opaque box
 set title "PRBS-7 Manchester at 10 Mb/s, 50 uA ambient, 0.5 Vpp at OUT\n".byline("tt")
 plot runs("link")."/tt_iamb_50u/link_high.txt" using ($1*1e6):($2-$3) skip 1 with lines lw 1.5 lc rgb high title "high range", \
      runs("link")."/tt_iamb_50u/link_low.txt"  using ($1*1e6):($2-$3) skip 1 with lines lw 1.5 lc rgb low  title "low range"
+
+# ----------------------------------------------------------------------
+# acquisition
+# ----------------------------------------------------------------------
+set output out."/acquisition.png"
+set xrange [-2:20]
+set yrange [-1.0:1.0]
+set xlabel "time after the ambient step starts (us)"
+set ylabel "OUT - VREF (V)"
+set key bottom right opaque box
+set title "Ambient steps of 50 uA with 1 us edges\n".byline("tt")
+set object 1 rect from -2,-0.2 to 20,0.2 fc rgb "#e8e8e8" fs solid noborder behind
+since(t) = (t - 10e-6)*1e6
+wave = runs("powerup")."/tt/acquisition.txt"
+plot wave using (since($1)):2 skip 1 with lines lw 2      lc rgb high title "high range, 0 to 50 uA", \
+     wave using (since($1)):4 skip 1 with lines lw 2 dt 2 lc rgb high title "high range, 50 to 0 uA", \
+     wave using (since($1)):3 skip 1 with lines lw 2      lc rgb low  title "low range, 0 to 50 uA", \
+     wave using (since($1)):5 skip 1 with lines lw 2 dt 2 lc rgb low  title "low range, 50 to 0 uA"
+unset object 1

@@ -8,7 +8,11 @@ is removed by a slow second loop: a low-pass filter senses OUT, an error OTA
 integrates its difference from VREF onto a MIM capacitor, and that capacitor
 drives an NMOS sink that pulls the ambient photocurrent out of IN. The
 photodiode keeps its reverse bias at every light level, and only the AC
-photocurrent flows through the feedback resistor. A differential driver,
+photocurrent flows through the feedback resistor. A boost beside the OTA
+drives GATE hard once LP is more than about 0.1 V from VREF, so that a
+large ambient step is acquired within microseconds, and is exactly zero
+inside that dead zone, where data and normal operation keep LP. A PD pin
+powers the IP down to leakage while GATE keeps the ambient's charge. A differential driver,
 arlight_adc, turns OUT into OUTP and OUTN for a following ADC, with
 OUTP - OUTN = VREF - OUT and its common mode set by a VOCM pin. The top cell
 arlight_diff joins the receiver and the driver.
@@ -33,8 +37,10 @@ are drawn below with the photodiode and loads of the testbench.
                   |                +-----------------------------------+   |
    arlight_loop   |                                                        |
         sink  <---+--- gate <--- Cint <--- error OTA (-) <--- RC low-pass <-+
-                                           (+) <--- VREF
+                            |              (+) <--- VREF             |
+                            +--- boost, dead zone <--- LP - VREF ----+
    arlight_bias   IBIAS (10 uA) ---> cascoded mirrors ---> amp and loop
+                  PD ---> every block: bias cut, X to VDD, GATE held
 
                          arlight_adc (supply pin VDDO)
   OUT  o--- Rg 10k ---+--- INP               OUTP ---+----o OUTP  (2 pF)
@@ -65,6 +71,7 @@ The pins are listed in the following table.
 | VREF  | analog in | half-supply reference, loads only gates |
 | IBIAS | analog in | 10 uA into the pin |
 | RANGE | digital in| VDD selects the high range (86 dBOhm), VSS the low range (66 dBOhm) |
+| PD    | digital in| VDD powers the IP down, VSS runs it |
 
 arlight_diff has these pins as well, listed in the following table.
 
@@ -72,7 +79,7 @@ arlight_diff has these pins as well, listed in the following table.
 |-------|-----------|----------|
 | VDDO  | supply    | the driver's supply, at VDD |
 | VOCM  | analog in | output common mode, VREF - 0.1 V to VREF + 0.1 V, loads only gates |
-| PD    | digital in| VDD powers the driver down with OUTP and OUTN at VSS, VSS runs it |
+| PD    | digital in| the receiver's PD pin, which powers the driver down as well, with OUTP and OUTN at VSS |
 | OUTP, OUTN | analog out | OUTP - OUTN = VREF - OUT, so the difference rises with light; each drives 2 pF to VSS |
 
 ## 2 Results

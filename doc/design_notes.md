@@ -309,3 +309,20 @@ less time. The CI run of commit 9116427 on a fresh clone then took
 the sign-off simulations summed to 3951 s against 3145 s at 55f49e8, so the
 driver adds 13.4 CPU minutes there. Part of that margin comes from KLU,
 which also speeds up what the receiver alone costs.
+
+## 29 The dead zone's DC sweep was slow, then wrong
+
+The boost testbench first swept OUT about VREF with a DC sweep in 1 mV
+steps, and most points fell back to gmin stepping, so each run took 1 to 3
+minutes and 30 mismatch samples would have cost over an hour of CPU at tt
+alone (signoff sim of the boost bench at tt, in the work tree after commit
+b213dbf). Raising the iteration limits and cutting gmin and source stepping
+made a run take 10 s, but at tt it then converged next to the edges on a
+false solution and read edges of 0.001 and 1.9 mV with a slope of 4970 uS.
+The testbench now ramps OUT up and down at 2 mV/us in a transient, with
+GATE held, so that the boost follows one continuous path, and reads the
+edges against LP itself. The boost's currents of a few tens of nanoamperes
+near an edge lag a faster ramp (at 10 mV/us both edges moved 15 mV in the
+ramp's direction), so each edge is the mean of the rising and the falling
+ramp. At tt this gives 105.5 and 107.2 mV, against 104 and 105 mV from the
+DC sweep with gmin stepping, in about 10 s a run.
