@@ -68,17 +68,16 @@ set characteristics(driver) {
     adc_link               "PRBS-7 bit errors, 0 and 50 uA"          joint 0 driver
 }
 
-# power-down and the acquisition boost; the step bench prints the rising
-# steps of both ranges, then the falling ones, and the boost bench the
-# edge below VREF, then the one above
+# power-down and the acquisition boost; the powerup bench prints the
+# rising steps of both ranges, then the falling ones, and the boost bench
+# the edge below VREF, then the one above. signoff keeps one of two equal
+# values of a run, so rows whose ranges often agree are joint.
 set characteristics(modes) {
     pd_supply_corners  "supply current in power-down"            pair  3 extracted
-    pd_ibias           "VDD - IBIAS in power-down"               pair  2 extracted
-    pd_wake            "OUT within 30 mV after PD falls"         pair  1 extracted
-    adc_wake           "OUTP - OUTN settled after PD falls"      pair  1 driver
+    pd_ibias           "VDD - IBIAS in power-down"               joint 2 extracted
+    pd_wake            "OUT within 30 mV after PD falls"         joint 1 extracted
+    adc_wake           "OUTP - OUTN settled after PD falls"      joint 1 driver
     acquisition_step   "OUT within 0.2 V after a 50 uA step"     pair  1 extracted
-    acquisition_time   "OUT within 30 mV, dark to 50 uA"         pair  1 extracted
-    powerup_time       "power-up with 50 uA of ambient"          pair  1 extracted
     dead_zone          "dead zone edge on LP - VREF"             joint 0 block
     dead_zone_mismatch "same, 30 mismatch samples, tt"           joint 0 block
     boost_gain         "boost gain, steepest"                    joint 1 block

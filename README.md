@@ -147,6 +147,20 @@ against 15 MHz at ss_hot, and adc_cm, 16.1 against 20 mV over the mismatch
 samples. The CI run named above took 12.0 minutes on 8 cores and 78.1 CPU
 minutes for the whole of .ci/run.
 
+Power-down and the acquisition boost have rows of their own. In
+power-down the receiver and the driver draw 0.04 uA at tt and at most
+0.2 uA at the hot corners from their supply pins, with IBIAS still fed and
+its pin at least 0.8 V below VDD, and OUT is back within 30 mV of VREF at
+most 4.0 us after PD falls. The boost brings OUT back within 0.2 V of VREF
+at most 8.2 us after a 50 uA ambient step either way, and its dead zone
+lies between 80 and 140 mV over the corners and 30 mismatch samples.
+Power-up now takes at most 28 us and acquisition from the dark 12.6 us,
+against 110 and 73 us before the boost. The two boost_quiet rows are
+missed and listed in signoff/pending: the link run at 0.5 Vpp leaves up to
+49 mV on LP against the 40 mV that half the dead zone's floor allows, and
+at 1.0 Vpp the boost's current peaks at 34 nA in the low range at the slow
+corners against the 20 nA that defines its edges.
+
 The supply-rejection row is a stretch row and is missed in the high range,
 because the photodiode's own capacitance to VDD injects supply ripple into
 IN ahead of any rejection the amplifier can give. The items that are not

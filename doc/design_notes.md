@@ -326,3 +326,39 @@ near an edge lag a faster ramp (at 10 mV/us both edges moved 15 mV in the
 ramp's direction), so each edge is the mean of the rising and the falling
 ramp. At tt this gives 105.5 and 107.2 mV, against 104 and 105 mV from the
 DC sweep with gmin stepping, in about 10 s a run.
+
+## 30 The stream leaves more on LP than the plan's estimate
+
+The plan put what PRBS-7 Manchester leaves on LP at 31 mV at 0.5 Vpp and
+62 mV at 1.0 Vpp, from a square wave of 100 ns half-periods through the
+0.4 us low-pass. The link runs read up to 49.2 mV and 98.7 mV (ss_hot_low_rc,
+low passives, where the low-pass is fastest), and 43.4 and 88.3 mV at tt
+(signoff run of signoff/arlight.toml at commit 16aba8e in the work tree).
+The largest excursions come where runs of the stream are longest and the
+receiver's own step response adds to them. At ff_cold the 0.5 Vpp run
+leaves 48.5 mV against a dead zone of 88 mV, more than half of it, so
+boost_quiet is missed there on the corner's own dead zone as well as on
+the row's fixed 40 mV. It stays in signoff/pending after this first
+attempt.
+
+## 31 The boost's current in the 1.0 Vpp link run
+
+In the 1.0 Vpp link run the boost's current into GATE peaks at 29.5 to
+34.3 nA in the low range at ss_cold and ss_hot, against the 20 nA that
+defines the dead zone's edges, while LP stays within 87 mV and the boost
+testbench reads edges of 116 to 131 mV there (same run as note 30). The
+other corners and the high range stay at 1.3 to 7.5 nA. The peak counts
+every current through the 0 V source between BOOST and GATE, so a
+displacement current through the output devices' drain capacitance as
+the threshold nodes follow the data would count as well; the two were not
+taken apart. boost_quiet_full stays in signoff/pending.
+
+## 32 Dead zone spread under mismatch
+
+Over 30 mismatch samples at tt the dead zone's edges spread from 80.1 to
+139.7 mV around 106 mV (same run), so the lowest sample clears the 80 mV
+limit by 0.1 mV. The spread is set by the mismatch between each tail chain
+and its threshold chain, multiplied by the degeneration, and by the pair's
+offset. Longer unit chains for the tails and thresholds would narrow it at
+the cost of area and headroom; this was tried in a block bench outside the
+project and not brought in.
