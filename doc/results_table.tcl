@@ -31,10 +31,11 @@ proc words {list} {
     return "[join [lrange $list 0 end-1] {, }] and [lindex $list end]"
 }
 
-# table cells split on bars
+# table cells split on bars; an escaped bar inside a cell stays in it
 proc cells {line} {
-    set parts [split [string trim $line] "|"]
-    return [lmap part [lrange $parts 1 end-1] {string trim $part}]
+    set line [string map [list "\\|" "\x01"] [string trim $line]]
+    set parts [split $line "|"]
+    return [lmap part [lrange $parts 1 end-1] {string map [list "\x01" "|"] [string trim $part]}]
 }
 
 # ----------------------------------------------------------------------
@@ -155,12 +156,14 @@ foreach line [lrange $lines 2 end] {
     }
     # The model bench's figures come from the model, fitted to block runs of
     # the same netlists, except the sink's range, read from a block run of
-    # the loop; its error row compares the model with the transistors.
+    # the loop; its error row compares the model with the transistors. The
+    # boost bench runs the bias block and the loop alone.
     if {[dict exists $figures $name] && $from ne "not run"} {
         switch -glob -- [dict get $figures $name] {
             model.bw_error_pct    {set from "model against $from"}
             model.ambient_max_ua  {set from "block run of the loop"}
             model.*               {set from "model"}
+            boost.*               {set from "block run of the loop"}
         }
     }
     # the From column says where a figure comes from
