@@ -360,7 +360,7 @@ Over 30 mismatch samples at tt the dead zone's edges spread from 80.1 to
 limit by 0.1 mV. The spread is set by the mismatch between each tail chain
 and its threshold chain, multiplied by the degeneration, and by the pair's
 offset. A second attempt in a block bench outside the project, with tails
-of four chains of six IBN units and wider PMOS output and threshold
+of four chains of six IBN units and single long PMOS tail and threshold
 devices, gave sigmas of 7.4 and 8.2 mV and edges of 89.1 to 129.1 mV over
 the same 30 samples, with its own DC sweep. It was finished after the
 sign-off run above had started and is not in the project, so the landed
