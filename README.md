@@ -171,7 +171,8 @@ most 4.0 us after PD falls. The boost brings OUT back within 0.2 V of VREF
 at most 8.2 us after a 50 uA ambient step either way, and its dead zone
 lies between 80 and 140 mV over the corners and 30 mismatch samples.
 Power-up now takes at most 28 us and acquisition from the dark 12.6 us,
-against 110 and 73 us before the boost. The two boost_quiet rows are
+against 110 and 73 us before the boost, when the ambient arrived with a
+1 ns edge instead of today's 1 us edge. The two boost_quiet rows are
 missed and listed in signoff/pending: the link run at 0.5 Vpp leaves up to
 49 mV on LP against the 40 mV that half the dead zone's floor allows, and
 at 1.0 Vpp the boost's current peaks at 34 nA in the low range at the slow
