@@ -71,9 +71,7 @@ datasheet:
 # datasheet plots from fresh runs
 # The commit label is read without git describe --dirty, which rewrites the
 # index. signoff sim exits 1 when a figure misses its row, as the high range's
-# ripple does below the row's own 5 uA and LP's excursion in the link run
-# does against the pending boost_quiet row, so ripple and link let status 1
-# through. The
+# ripple does below the row's own 5 uA, so ripple lets status 1 through. The
 # folders are removed first and plots.gp stops on any run that left no data.
 # read once, before the targets rewrite tracked plots
 ifndef PLOTS_COMMIT
@@ -89,7 +87,7 @@ plots: layout-plot
 	signoff sim $(CONFIG) ripple -j $(PLOTS_JOBS) --corner tt,ss_hot --samples 0 --at iamb=1u,2u,5u,10u,20u,50u \
 	  || [ $$? -eq 1 ]
 	signoff sim $(CONFIG) step   -j $(PLOTS_JOBS) --corner tt --samples 0
-	signoff sim $(CONFIG) link   -j $(PLOTS_JOBS) --corner tt || [ $$? -eq 1 ]
+	signoff sim $(CONFIG) link   -j $(PLOTS_JOBS) --corner tt
 	signoff sim $(CONFIG) powerup -j $(PLOTS_JOBS) --corner tt
 	gnuplot -e "sim='$(PLOTS_SIM)'; out='doc/plots'; commit='$(PLOTS_COMMIT)'" doc/plots.gp
 

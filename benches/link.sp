@@ -8,7 +8,6 @@ arlight link bench
 .include ../cells/arlight_diff.spice
 .include world.inc
 .include link_stream.inc
-.include probed.inc
 
 * ----------------------------------------------------------------------
 * stream amplitudes
@@ -41,28 +40,12 @@ xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
 ipl  pdkl pdal dc {iamb + ipp_low/2}
 gdl  pdkl pdal stream 0 {ipp_low/2}
 
-* ----------------------------------------------------------------------
-* full swing
-* ----------------------------------------------------------------------
-* 1.0 Vpp at OUT in each range, for what the stream leaves on LP and
-* whether the boost acts on it
-xwfh  vdd 0 infh outfh vreffh ibfh rangefh pdkfh pdafh vrefs rngh rx_world
-xrxfh vdd 0 infh outfh vreffh ibfh rangefh outfh rx_probed
-ipfh  pdkfh pdafh dc {iamb + ipp_high}
-gdfh  pdkfh pdafh stream 0 {ipp_high}
-
-xwfl  vdd 0 infl outfl vreffl ibfl rangefl pdkfl pdafl vrefs rngl rx_world
-xrxfl vdd 0 infl outfl vreffl ibfl rangefl outfl rx_probed
-ipfl  pdkfl pdafl dc {iamb + ipp_low}
-gdfl  pdkfl pdafl stream 0 {ipp_low}
-
 .control
 set num_threads=1
 * KLU takes about 15% less time than the default solver on this deck.
 option klu
 save v(outh) v(vrefh) v(outl) v(vrefl) v(outph) v(outnh) v(outpl) v(outnl)
-+    v(xrxh.xrx.xloop.lp) v(xrxl.xrx.xloop.lp) v(xrxfh.xloop.lp) v(xrxfl.xloop.lp)
-+    v(vreffh) v(vreffl) i(v.xrxfh.vboost) i(v.xrxfl.vboost)
++    v(xrxh.xrx.xloop.lp) v(xrxl.xrx.xloop.lp)
 * Step at most 1 ns, 1/50 of a chip; the stream's 2 ns edges are breakpoints
 * of its PWL. A 0.25 ns ceiling gave the same eye margins to 0.1 mV and took
 * over 2.8 times as long, run side by side (signoff sim of this bench at tt,
@@ -77,22 +60,11 @@ wrdata link_low.txt v(outl) v(vrefl)
 wrdata link_diff_high.txt v(outnh) v(outph)
 wrdata link_diff_low.txt v(outnl) v(outpl)
 
-* largest excursion of LP from VREF over the whole run, which the boost's
-* dead zone must hold
+* largest excursion of LP from VREF over the whole run, which must stay
+* within half the boost's dead zone
 let peak = vecmax(abs(v(xrxh.xrx.xloop.lp) - v(vrefh)))*1e3
 echo "lp_peak_mv = $&peak"
 let peak = vecmax(abs(v(xrxl.xrx.xloop.lp) - v(vrefl)))*1e3
 echo "lp_peak_mv = $&peak"
-let peak = vecmax(abs(v(xrxfh.xloop.lp) - v(vreffh)))*1e3
-echo "lp_peak_full_mv = $&peak"
-let peak = vecmax(abs(v(xrxfl.xloop.lp) - v(vreffl)))*1e3
-echo "lp_peak_full_mv = $&peak"
-
-* The boost bench puts each dead-zone edge where the boost's current
-* reaches 20 nA, so a peak under 20 nA keeps LP inside the dead zone.
-let peak = vecmax(abs(i(v.xrxfh.vboost)))*1e9
-echo "boost_full_na = $&peak"
-let peak = vecmax(abs(i(v.xrxfl.vboost)))*1e9
-echo "boost_full_na = $&peak"
 .endc
 .end

@@ -40,10 +40,14 @@ XMBN2  bn1    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32
 * low-pass filter of OUT
 * ======================================================================
 
-* 40 kOhm and 10 pF for a 400 kHz pole
-XRLP1  OUT    lp1    VSS    sky130_fd_pr__res_high_po   W=2 L=122.1
-XRLP2  lp1    LP     VSS    sky130_fd_pr__res_high_po   W=2 L=122.1
-XCLP   LP     VSS    sky130_fd_pr__cap_mim_m3_1  W=70 L=70
+* two sections of 27 kOhm and 5 pF: 0.4 us of delay below the poles, as one
+* 40 kOhm and 10 pF section had, with poles at 450 kHz and 3.1 MHz. A lone
+* 100 ns run of the Manchester stream leaves a third less on LP than through
+* one section, which keeps the data inside half the boost's dead zone.
+XRLP1  OUT    LP1    VSS    sky130_fd_pr__res_high_po   W=2 L=166
+XCLP1  LP1    VSS    sky130_fd_pr__cap_mim_m3_1  W=49.5 L=49.5
+XRLP2  LP1    LP     VSS    sky130_fd_pr__res_high_po   W=2 L=166
+XCLP2  LP     VSS    sky130_fd_pr__cap_mim_m3_1  W=49.5 L=49.5
 
 * ======================================================================
 * error ota
@@ -127,24 +131,60 @@ XMRN   RANGEB RANGE  VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.15 ad=0.29
 * acquisition boost
 * ======================================================================
 
-* Each side compares one pair current with a threshold of one more unit
-* chain than its tails carry, so the dead zone is that chain's current
-* times the degeneration. Inside it the output diode is held off and BOOST
-* carries leakage only.
+* Each side compares one pair current with a threshold that exceeds a tail
+* by a small fixed current, so the dead zone is that current times the
+* degeneration. Inside it the output diode is held off and BOOST carries
+* leakage only.
 
-* discharge tails, two chains of three IBN units each
+* discharge tails, four chains of six IBN units each
 XMDA1  DSA    IBN    da1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMDA2  da1    IBN    da2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDA3  da2    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDA4  DSA    IBN    da3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDA5  da3    IBN    da4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDA6  da4    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA3  da2    IBN    da3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA4  da3    IBN    da4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA5  da4    IBN    da5    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA6  da5    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA7  DSA    IBN    da6    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA8  da6    IBN    da7    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA9  da7    IBN    da8    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA10 da8    IBN    da9    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA11 da9    IBN    da10   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA12 da10   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA13 DSA    IBN    da11   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA14 da11   IBN    da12   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA15 da12   IBN    da13   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA16 da13   IBN    da14   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA17 da14   IBN    da15   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA18 da15   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA19 DSA    IBN    da16   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA20 da16   IBN    da17   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA21 da17   IBN    da18   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA22 da18   IBN    da19   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA23 da19   IBN    da20   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDA24 da20   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMDB1  DSB    IBN    db1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMDB2  db1    IBN    db2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDB3  db2    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDB4  DSB    IBN    db3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDB5  db3    IBN    db4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDB6  db4    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB3  db2    IBN    db3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB4  db3    IBN    db4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB5  db4    IBN    db5    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB6  db5    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB7  DSB    IBN    db6    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB8  db6    IBN    db7    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB9  db7    IBN    db8    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB10 db8    IBN    db9    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB11 db9    IBN    db10   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB12 db10   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB13 DSB    IBN    db11   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB14 db11   IBN    db12   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB15 db12   IBN    db13   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB16 db13   IBN    db14   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB17 db14   IBN    db15   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB18 db15   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB19 DSB    IBN    db16   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB20 db16   IBN    db17   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB21 db17   IBN    db18   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB22 db18   IBN    db19   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB23 db19   IBN    db20   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDB24 db20   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * discharge pair, lvt nmos for LP above VREF
 * The VREF side leaves its tail 0.3 V at ss_cold, and the LP side's source
@@ -167,28 +207,46 @@ XRD11  dr10   dr11   VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
 XRD12  dr11   DSB    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
 
 * discharge pair current to the threshold node
-XMDM1  DDA    DDA    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=16  L=12   ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMDM2  DTH    DDA    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=16  L=12   ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMDM1  DDA    DDA    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
+XMDM2  DTH    DDA    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
 
 * discharge threshold, the tail's chains and one chain of twelve units
 XMDH1  DTH    IBN    dh1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMDH2  dh1    IBN    dh2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH3  dh2    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH4  DTH    IBN    dh3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH5  dh3    IBN    dh4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH6  dh4    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH7  DTH    IBN    dz1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH8  dz1    IBN    dz2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH9  dz2    IBN    dz3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH10 dz3    IBN    dz4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH11 dz4    IBN    dz5    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH12 dz5    IBN    dz6    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH13 dz6    IBN    dz7    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH14 dz7    IBN    dz8    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH15 dz8    IBN    dz9    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH16 dz9    IBN    dz10   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH17 dz10   IBN    dz11   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMDH18 dz11   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH3  dh2    IBN    dh3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH4  dh3    IBN    dh4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH5  dh4    IBN    dh5    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH6  dh5    IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH7  DTH    IBN    dh6    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH8  dh6    IBN    dh7    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH9  dh7    IBN    dh8    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH10 dh8    IBN    dh9    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH11 dh9    IBN    dh10   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH12 dh10   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH13 DTH    IBN    dh11   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH14 dh11   IBN    dh12   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH15 dh12   IBN    dh13   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH16 dh13   IBN    dh14   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH17 dh14   IBN    dh15   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH18 dh15   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH19 DTH    IBN    dh16   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH20 dh16   IBN    dh17   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH21 dh17   IBN    dh18   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH22 dh18   IBN    dh19   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH23 dh19   IBN    dh20   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDH24 dh20   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ1  DTH    IBN    dz1    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ2  dz1    IBN    dz2    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ3  dz2    IBN    dz3    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ4  dz3    IBN    dz4    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ5  dz4    IBN    dz5    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ6  dz5    IBN    dz6    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ7  dz6    IBN    dz7    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ8  dz7    IBN    dz8    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ9  dz8    IBN    dz9    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ10 dz9    IBN    dz10   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ11 dz10   IBN    dz11   VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMDZ12 dz11   IBN    VSS    VSS sky130_fd_pr__nfet_01v8     W=4   L=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * discharge output mirror, 1:5 high range, 2:5 low range
 XMDO0  DTH    DTH    VSS    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -201,19 +259,11 @@ XMDL   DTH    DTH    dls    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58
 XMDS   dls    RANGEB VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMDE   DTH    ENB    VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* charge tails, two chains of three IBP units each
-XMCA1  CSA    IBP    ca1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCA2  ca1    IBP    ca2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCA3  ca2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCA4  CSA    IBP    ca3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCA5  ca3    IBP    ca4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCA6  ca4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCB1  CSB    IBP    cb1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCB2  cb1    IBP    cb2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCB3  cb2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCB4  CSB    IBP    cb3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCB5  cb3    IBP    cb4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCB6  cb4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+* charge tails, one long lvt device each at the IBP unit's W/L
+* The nmos side keeps stacks of the IBN unit, since a long nfet_01v8 carries
+* nearly twice the unit's current, while a long lvt pmos stays within 10%.
+XMCA   CSA    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
+XMCB   CSB    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
 
 * charge pair, lvt pmos for LP below VREF
 * Each device sits in its own well tied to its source. The lower V_SG
@@ -238,43 +288,19 @@ XRC12  cr11   CSB    VSS    sky130_fd_pr__res_high_po   W=1.41 L=200
 * charge pair current to the threshold node
 * A diode would hold CDA near 0.5 V and push the LP side into triode with
 * LP near VSS at ss_hot. XMCK1 holds CDA near 0.2 V instead, and XMCM1
-* carries the pair current plus the 0.4 uA of XMCF, which the threshold's
-* last chain returns. XMCK2 gives XMCM2 the same drain voltage.
-XMCM1  CDA    CG     VSS    VSS sky130_fd_pr__nfet_01v8     W=8   L=6    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCM2  CX     CG     VSS    VSS sky130_fd_pr__nfet_01v8     W=8   L=6    ad=2.32  as=2.32  pd=16.58  ps=16.58
+* carries the pair current plus the 0.4 uA of XMCF, which XMCY returns.
+* XMCK2 gives XMCM2 the same drain voltage.
+XMCM1  CDA    CG     VSS    VSS sky130_fd_pr__nfet_01v8     W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
+XMCM2  CX     CG     VSS    VSS sky130_fd_pr__nfet_01v8     W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
 XMCK1  CG     VBNC   CDA    VSS sky130_fd_pr__nfet_01v8     W=1   L=4    ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMCK2  CTH    VBNC   CX     VSS sky130_fd_pr__nfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMCF1  CG     IBP    cf1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCF2  cf1    IBP    cf2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCF3  cf2    IBP    cf3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCF4  cf3    IBP    cf4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCF5  cf4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMCF   CG     IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=20   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-* charge threshold, the tail's chains, one chain of twelve units and a
-* copy of XMCF
-XMCH1  CTH    IBP    ch1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH2  ch1    IBP    ch2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH3  ch2    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH4  CTH    IBP    ch3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH5  ch3    IBP    ch4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH6  ch4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH7  CTH    IBP    cz1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH8  cz1    IBP    cz2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH9  cz2    IBP    cz3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH10 cz3    IBP    cz4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH11 cz4    IBP    cz5    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH12 cz5    IBP    cz6    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH13 cz6    IBP    cz7    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH14 cz7    IBP    cz8    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH15 cz8    IBP    cz9    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH16 cz9    IBP    cz10   VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH17 cz10   IBP    cz11   VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH18 cz11   IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH19 CTH    IBP    cy1    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH20 cy1    IBP    cy2    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH21 cy2    IBP    cy3    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH22 cy3    IBP    cy4    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMCH23 cy4    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+* charge threshold, a copy of the tail, the dead-zone device and the
+* return of XMCF
+XMCH   CTH    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
+XMCZ   CTH    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=3   L=18   ad=0.87  as=0.87  pd=6.58   ps=6.58
+XMCY   CTH    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=20   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * charge output mirror, 1:5 high range, 2:5 low range
 XMCO0  CTH    CTH    VDD    VDD sky130_fd_pr__pfet_01v8     W=4   L=4    ad=1.16  as=1.16  pd=8.58   ps=8.58

@@ -315,7 +315,7 @@ The findings, their severity and their fixes are listed in the following table.
        the loop's IN, and the loop's GATE and BOOST pins meet at the top
        level so that a testbench can put one between them.
      - sink_leakage in the leak bench, dead_zone in the boost bench,
-       boost_quiet_full in the link bench
+       boost_quiet_full in the link_full bench
    * - 27
      - A 1 MHz sine of 1.0 Vpp leaves about 0.19 V on LP, beyond any dead
        zone that fits the eye, so the boost acts in the thd run.

@@ -338,8 +338,8 @@ The largest excursions come where runs of the stream are longest and the
 receiver's own step response adds to them. At ff_cold the 0.5 Vpp run
 leaves 48.5 mV against a dead zone of 88 mV, more than half of it, so
 boost_quiet is missed there on the corner's own dead zone as well as on
-the row's fixed 40 mV. It stays in signoff/pending after this first
-attempt.
+the row's fixed 40 mV. It stayed in signoff/pending after this first
+attempt and was met by the second (note 33).
 
 ## 31 The boost's current in the 1.0 Vpp link run
 
@@ -351,7 +351,8 @@ other corners and the high range stay at 1.3 to 7.5 nA. The peak counts
 every current through the 0 V source between BOOST and GATE, so a
 displacement current through the output devices' drain capacitance as
 the threshold nodes follow the data would count as well; the two were not
-taken apart. boost_quiet_full stays in signoff/pending.
+taken apart. boost_quiet_full stayed in signoff/pending after this first
+attempt. Note 34 gives the cause and the fix.
 
 ## 32 Dead zone spread under mismatch
 
@@ -363,5 +364,52 @@ offset. A second attempt in a block bench outside the project, with tails
 of four chains of six IBN units and single long PMOS tail and threshold
 devices, gave sigmas of 7.4 and 8.2 mV and edges of 89.1 to 129.1 mV over
 the same 30 samples, with its own DC sweep. It was finished after the
-sign-off run above had started and is not in the project, so the landed
-loop keeps the first attempt's margin of 0.1 mV.
+sign-off run above had started and was not in that commit, so the loop
+landed with the first attempt's margin of 0.1 mV. It is in the loop since
+the second attempt of note 33.
+
+## 33 Two low-pass sections keep the stream inside half the dead zone
+
+The largest excursion of LP comes from a lone 100 ns run of the stream
+after a stretch of 50 ns chips, not from the square wave of the plan's
+estimate. Computed for the ideal 0.5 Vpp stream through one 0.4 us
+section, it is 40 mV, and 50 mV with the resistor and capacitor both 10 %
+low. A dead zone set by the same resistor type shrinks at the
+same corners, so widening it could not clear the fast and low-passive
+corners without passing 150 mV at the slow ones.
+
+The low-pass is now two sections of 27 kOhm and 5 pF. Below its poles it
+has the same 0.4 us of delay as the single section, so the loop's and the
+boost's phase are unchanged, but its dominant pole moves to 450 kHz with
+a second one at 3.1 MHz, and the lone run leaves a third less. The total
+capacitance stays at 10 pF. The boost of the second attempt of note 32
+came in with it. signoff sim of the link bench on the work tree of this
+change read
+35.2 mV at ss_hot_low_rc, 35.3 mV at ff_cold and 30.0 mV at tt against
+the 40 mV bound, and of the boost bench edges of 91.3 to 137.2 mV over the
+corners and 91.5 to 130.2 mV over the 30 samples at tt. loop_stability
+stayed at 78 degrees at tt, and acquisition_step moved from 8.23 to
+8.32 us at ss_hot.
+
+## 34 The full-swing link run overdrove the low range
+
+The boost's current of note 31 was displacement current. The link run at
+1.0 Vpp drove each range with its nominal current (50 and 500 uA peak to
+peak), which at ss_hot's high resistors put about 1.25 Vpp on OUT and
+clipped the low range at VSS for 18 % of the run. The clipped amplifier
+let IN swing, IN kicked GATE through the sink's gate-drain capacitance,
+and GATE's swing charged the output devices' drains on BOOST. A fit of
+the current through the 0 V source against GATE's slope gave 19 fF with
+a correlation of 0.987. Both output mirrors stayed off throughout (their
+gate nodes never came within 0.3 V of a threshold), and the current's
+mean over 1 us stayed within 1.2 nA.
+
+The full-swing run is now a testbench of its own, link_full, which scales
+each range's current by the corner's gain at 1 MHz before the transient,
+as the thd testbench does, so that OUT carries 1.0 Vpp at every corner.
+That drive is 40 and 399 uA at ss_hot and 57 and 558 uA at ff_cold. The
+boost's current then peaks at 5.8 nA over the corners (ss_hot_low_rc)
+against 20 nA, and LP at 93 mV at ff_cold. Moving the two receivers out of the link
+testbench also cuts its time from 608 to 202 s a run at tt, and link_full
+takes 111 s a run.
+
