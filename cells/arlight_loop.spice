@@ -259,7 +259,7 @@ XMDL   DTH    DTH    dls    VSS sky130_fd_pr__nfet_01v8     W=2   L=4    ad=0.58
 XMDS   dls    RANGEB VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMDE   DTH    ENB    VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* charge tails, one long lvt device each at the IBP unit's W/L
+* charge tails, one long lvt device each, sized as two chains of three units
 * The nmos side keeps stacks of the IBN unit, since a long nfet_01v8 carries
 * nearly twice the unit's current, while a long lvt pmos stays within 10%.
 XMCA   CSA    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=24  L=18   ad=6.96  as=6.96  pd=48.58  ps=48.58
