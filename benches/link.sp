@@ -45,7 +45,6 @@ set num_threads=1
 * KLU takes about 15% less time than the default solver on this deck.
 option klu
 save v(outh) v(vrefh) v(outl) v(vrefl) v(outph) v(outnh) v(outpl) v(outnl)
-+    v(xrxh.xrx.xloop.lp) v(xrxl.xrx.xloop.lp)
 * Step at most 1 ns, 1/50 of a chip; the stream's 2 ns edges are breakpoints
 * of its PWL. A 0.25 ns ceiling gave the same eye margins to 0.1 mV and took
 * over 2.8 times as long, run side by side (signoff sim of this bench at tt,
@@ -59,12 +58,5 @@ wrdata link_low.txt v(outl) v(vrefl)
 * driver outputs, OUTN first: the slicer reads OUTN - OUTP = OUT - VREF
 wrdata link_diff_high.txt v(outnh) v(outph)
 wrdata link_diff_low.txt v(outnl) v(outpl)
-
-* largest excursion of LP from VREF over the whole run, which must stay
-* within half the boost's dead zone
-let peak = vecmax(abs(v(xrxh.xrx.xloop.lp) - v(vrefh)))*1e3
-echo "lp_peak_mv = $&peak"
-let peak = vecmax(abs(v(xrxl.xrx.xloop.lp) - v(vrefl)))*1e3
-echo "lp_peak_mv = $&peak"
 .endc
 .end

@@ -1,6 +1,6 @@
-arlight full-swing link bench
+arlight link bench at set swings
 * ----------------------------------------------------------------------
-* link_full.sp  PRBS-7 Manchester at 1.0 Vpp through both ranges
+* link_full.sp  PRBS-7 Manchester at 0.5 and 1.0 Vpp on OUT, both ranges
 * ----------------------------------------------------------------------
 .param iamb=0
 .include ../cells/arlight_core.spice
@@ -11,9 +11,9 @@ arlight full-swing link bench
 * ----------------------------------------------------------------------
 * stream amplitudes
 * ----------------------------------------------------------------------
-* Nominal currents, replaced before the transient by those that give
-* 1.0 Vpp at OUT at this corner's gain at 1 MHz. Nominal currents put
-* 1.25 Vpp on OUT at ss_hot and clip the low range at VSS.
+* Nominal currents for 1.0 Vpp, replaced before each transient by those
+* that give the run's swing at this corner's gain at 1 MHz. Nominal
+* currents put 1.25 Vpp on OUT at ss_hot, where the low range clips at VSS.
 .param ipp_high=50u
 .param ipp_low=500u
 .csparam ambient={iamb}
@@ -42,38 +42,44 @@ option klu
 save v(outh) v(outl) v(vrefh) v(vrefl) v(xrxh.xloop.lp) v(xrxl.xloop.lp)
 +    i(v.xrxh.vboost) i(v.xrxl.vboost)
 
-* each range's current for 1.0 Vpp at OUT at this corner
+* each range's current per volt on OUT at this corner
 ac lin 1 1meg 1meg
-let ipp_h = 1.0/mag(v(outh))
-let ipp_l = 1.0/mag(v(outl))
-let dc_h = ambient + ipp_h/2
-let dc_l = ambient + ipp_l/2
-let gain_h = ipp_h/2
-let gain_l = ipp_l/2
-alter iph dc = dc_h
-alter ipl dc = dc_l
-alter gdh gain = gain_h
-alter gdl gain = gain_l
-let ipp_ua = ipp_h*1e6
-echo "drive_ua = $&ipp_ua"
-let ipp_ua = ipp_l*1e6
-echo "drive_ua = $&ipp_ua"
+let amps_h = 1/mag(v(outh))
+let amps_l = 1/mag(v(outl))
+setplot const
+let amps_h = ac1.amps_h
+let amps_l = ac1.amps_l
 
-* the whole stream, as in the link bench
-tran 0.25n 25.7u 0 1n
+* One PRBS-7 period and 15 bits more, so that every window of the stream
+* that LP remembers is seen once with its history. LP must stay within
+* half the dead zone at 0.5 Vpp. The boost bench puts each dead-zone edge
+* where the boost's current reaches 20 nA, so a peak under 20 nA at 1.0 Vpp
+* keeps LP inside the dead zone.
+foreach swing 0.5 1.0
+  let dc_h = ambient + $swing*amps_h/2
+  let dc_l = ambient + $swing*amps_l/2
+  let gain_h = $swing*amps_h/2
+  let gain_l = $swing*amps_l/2
+  alter iph dc = dc_h
+  alter ipl dc = dc_l
+  alter gdh gain = gain_h
+  alter gdl gain = gain_l
+  tran 0.25n 14.4u 0 1n
 
-* largest excursion of LP from VREF over the whole run, which the boost's
-* dead zone must hold
-let peak = vecmax(abs(v(xrxh.xloop.lp) - v(vrefh)))*1e3
-echo "lp_peak_full_mv = $&peak"
-let peak = vecmax(abs(v(xrxl.xloop.lp) - v(vrefl)))*1e3
-echo "lp_peak_full_mv = $&peak"
-
-* The boost bench puts each dead-zone edge where the boost's current
-* reaches 20 nA, so a peak under 20 nA keeps LP inside the dead zone.
-let peak = vecmax(abs(i(v.xrxh.vboost)))*1e9
-echo "boost_full_na = $&peak"
-let peak = vecmax(abs(i(v.xrxl.vboost)))*1e9
-echo "boost_full_na = $&peak"
+  let peak_h = vecmax(abs(v(xrxh.xloop.lp) - v(vrefh)))*1e3
+  let peak_l = vecmax(abs(v(xrxl.xloop.lp) - v(vrefl)))*1e3
+  let boost_h = vecmax(abs(i(v.xrxh.vboost)))*1e9
+  let boost_l = vecmax(abs(i(v.xrxl.vboost)))*1e9
+  if $swing = 0.5
+    echo "lp_peak_mv = $&peak_h"
+    echo "lp_peak_mv = $&peak_l"
+  else
+    echo "lp_peak_full_mv = $&peak_h"
+    echo "lp_peak_full_mv = $&peak_l"
+    echo "boost_full_na = $&boost_h"
+    echo "boost_full_na = $&boost_l"
+  end
+  setplot const
+end
 .endc
 .end

@@ -40,13 +40,13 @@ XMBN2  bn1    IBP    VDD    VDD sky130_fd_pr__pfet_01v8_lvt W=8   L=4    ad=2.32
 * low-pass filter of OUT
 * ======================================================================
 
-* two sections of 27 kOhm and 5 pF: 0.4 us of delay below the poles, as one
-* 40 kOhm and 10 pF section had, with poles at 450 kHz and 3.1 MHz. A lone
-* 100 ns run of the Manchester stream leaves a third less on LP than through
-* one section, which keeps the data inside half the boost's dead zone.
-XRLP1  OUT    LP1    VSS    sky130_fd_pr__res_high_po   W=2 L=166
+* two sections of 30 kOhm and 5 pF, poles at 405 kHz and 2.8 MHz. A lone
+* 100 ns run of the Manchester stream leaves about 40 % less on LP than
+* through one 40 kOhm and 10 pF section, which keeps the data inside half
+* the boost's dead zone at the low-passive corners.
+XRLP1  OUT    LP1    VSS    sky130_fd_pr__res_high_po   W=2 L=184
 XCLP1  LP1    VSS    sky130_fd_pr__cap_mim_m3_1  W=49.5 L=49.5
-XRLP2  LP1    LP     VSS    sky130_fd_pr__res_high_po   W=2 L=166
+XRLP2  LP1    LP     VSS    sky130_fd_pr__res_high_po   W=2 L=184
 XCLP2  LP     VSS    sky130_fd_pr__cap_mim_m3_1  W=49.5 L=49.5
 
 * ======================================================================

@@ -81,9 +81,9 @@ set characteristics(modes) {
     dead_zone          "dead zone edge on LP - VREF"             joint 0 block
     dead_zone_mismatch "same, 30 mismatch samples, tt"           joint 0 block
     boost_gain         "boost gain, steepest"                    joint 1 block
-    boost_quiet        "largest LP - VREF, link at 0.5 Vpp"      pair  1 extracted
-    lp_peak_full       "largest LP - VREF, link at 1.0 Vpp"      pair  1 extracted
-    boost_quiet_full   "boost current, link at 1.0 Vpp"          pair  1 extracted
+    boost_quiet        "largest LP - VREF, PRBS-7 at 0.5 Vpp"    pair  1 extracted
+    lp_peak_full       "largest LP - VREF, PRBS-7 at 1.0 Vpp"    pair  1 extracted
+    boost_quiet_full   "boost current, PRBS-7 at 1.0 Vpp"        pair  1 extracted
     gate_shift         "integrating node shift, 1 MHz sine"      high  2 extracted
 }
 

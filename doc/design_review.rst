@@ -302,10 +302,10 @@ The findings, their severity and their fixes are listed in the following table.
      - medium
      - The dead zone is the threshold current of a degenerated pair times
        its resistor, between 80 and 150 mV at every corner and mismatch
-       sample. The low-pass is two RC sections with the single section's
-       0.4 us of delay, which leave a third less of a lone 100 ns run on
-       LP, and the link runs read what the stream leaves on LP and the
-       boost's own current at 1.0 Vpp on OUT.
+       sample. The low-pass is two RC sections, which leave about 40 %
+       less of a lone 100 ns run on LP than one section, and the link_full
+       runs read what the stream leaves on LP at 0.5 and 1.0 Vpp on OUT
+       and the boost's own current at 1.0 Vpp.
      - dead_zone, dead_zone_mismatch, boost_quiet and boost_quiet_full
    * - 26
      - The leak bench read the sink's drain current as a device parameter,

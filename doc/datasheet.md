@@ -296,14 +296,13 @@ In the low range the output mirrors run at 2:5 instead of 1:5, because the
 smaller integrating capacitor would otherwise raise the boost's crossover.
 
 The data must never reach the boost. The low-pass filter is two RC
-sections of 27 kOhm and 5 pF, with poles at 450 kHz and 3.1 MHz and
-0.4 us of delay below them, because a lone 100 ns run of the stream
-leaves a third less on LP than through a single section of the same
-delay. The link testbench reads the largest LP - VREF at 0.5 Vpp. The
-link_full testbench scales the stream to 1.0 Vpp at OUT by each corner's
-gain at 1 MHz and reads LP and the boost's own current, and the thd
-testbench, whose 1 MHz sine does reach it, prints the integrating
-node's mean shift (section 6.4 table). OUT against time for ambient steps
+sections of 30 kOhm and 5 pF, with poles at 405 kHz and 2.8 MHz, because
+a lone 100 ns run of the stream leaves about 40 % less on LP than through
+a single section of similar delay. The link_full testbench runs the stream
+at 0.5 and at 1.0 Vpp on OUT, each set by the corner's gain at 1 MHz, and
+reads the largest LP - VREF in both runs and the boost's own current at
+1.0 Vpp, and the thd testbench, whose 1 MHz sine does reach it, prints
+the integrating node's mean shift (section 6.4 table). OUT against time for ambient steps
 of 50 uA in both directions is shown below.
 
 ![Acquisition of 50 uA ambient steps](plots/acquisition.png)

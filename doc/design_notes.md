@@ -384,12 +384,11 @@ boost's phase are unchanged, but its dominant pole moves to 450 kHz with
 a second one at 3.1 MHz, and the lone run leaves a third less. The total
 capacitance stays at 10 pF. The boost of the second attempt of note 32
 came in with it. signoff sim of the link bench on the work tree of this
-change read
-35.2 mV at ss_hot_low_rc, 35.3 mV at ff_cold and 30.0 mV at tt against
+change read 35.2 mV at ss_hot_low_rc, 35.3 mV at ff_cold and 30.0 mV at tt against
 the 40 mV bound, and of the boost bench edges of 91.3 to 137.2 mV over the
 corners and 91.5 to 130.2 mV over the 30 samples at tt. loop_stability
 stayed at 78 degrees at tt, and acquisition_step moved from 8.23 to
-8.32 us at ss_hot.
+8.32 us at ss_hot. Note 35 gives why the sections then grew to 30 kOhm.
 
 ## 34 The full-swing link run overdrove the low range
 
@@ -409,7 +408,27 @@ each range's current by the corner's gain at 1 MHz before the transient,
 as the thd testbench does, so that OUT carries 1.0 Vpp at every corner.
 That drive is 40 and 399 uA at ss_hot and 57 and 558 uA at ff_cold. The
 boost's current then peaks at 5.8 nA over the corners (ss_hot_low_rc)
-against 20 nA, and LP at 93 mV at ff_cold. Moving the two receivers out of the link
-testbench also cuts its time from 608 to 202 s a run at tt, and link_full
-takes 111 s a run.
+against 20 nA, and LP at 93 mV at ff_cold. Moving the two receivers out
+of the link testbench also cuts its time from 608 to 202 s a run at tt,
+and link_full took 111 s a run.
+
+## 35 The 0.5 Vpp figure was read at less than 0.5 Vpp
+
+After note 34, boost_quiet was still read in the link testbench, whose
+stream current is nominal. At ff_cold the low resistors give 17.7 kOhm in
+the high range, so that testbench put 0.44 Vpp on OUT, and the 35.3 mV it
+read there would have been about 40 mV at 0.5 Vpp. link_full now runs the
+stream twice, at 0.5 and at 1.0 Vpp on OUT, each set by the corner's gain
+at 1 MHz, and boost_quiet reads the first run. Each run covers one PRBS-7
+period and 15 bits more, so that every stretch of the stream that LP
+remembers is seen once with its history.
+
+For margin, the two low-pass sections went from 27 to 30 kOhm, which puts
+the dominant pole at 405 kHz and the delay below the poles at 0.45 us. A
+lone 100 ns run then leaves about 40 % less on LP than through the one
+40 kOhm and 10 pF section. signoff sim of link_full on the work tree read
+35.4 mV at ff_cold, 33.6 mV at ss_hot_low_rc and 25.7 mV at tt at 0.5 Vpp
+on OUT, and 83.5 mV at ff_cold at 1.0 Vpp. loop_stability reads 74.8
+degrees at ss_cold and acquisition_step 8.33 us at ss_hot. link_full
+takes 144 s a run at tt instead of 111 s.
 
