@@ -41,18 +41,25 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# drawn core, built in build/layout so that no .mag lands in layout/
-# Magic exits 0 after an error in its script, so the log and the GDS are
-# checked as well as its status.
+# drawn blocks, then the tops that place them, built in build/layout so
+# that no .mag lands in layout/. Magic exits 0 after an error in its
+# script, so each log and GDS is checked as well as its status.
+BLOCKS     := arlight_core $(basename $(notdir $(filter-out layout/arlight_core.tcl layout/arlight.tcl layout/arlight_diff.tcl,$(wildcard layout/*.tcl))))
+TOPS       := $(basename $(notdir $(wildcard layout/arlight.tcl layout/arlight_diff.tcl)))
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && { $(MAGIC) -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  $(CURDIR)/layout/arlight_core.tcl </dev/null >magic.log 2>&1; \
-	  status=$$?; cat magic.log; \
-	  [ $$status -eq 0 ] && ! grep -q '^Error' magic.log; }
-	@test -s $(LAYOUT_GDS) || { echo "layout: Magic wrote no $(LAYOUT_GDS)" >&2; exit 1; }
+	@for cell in $(BLOCKS) $(TOPS); do \
+	  echo "layout: $$cell"; \
+	  ( cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) \
+	      $(CURDIR)/layout/$$cell.tcl </dev/null >$$cell.log 2>&1 ); \
+	  status=$$?; cat build/layout/$$cell.log; \
+	  [ $$status -eq 0 ] || { echo "layout: Magic failed on $$cell" >&2; exit 1; }; \
+	  ! grep -q '^Error' build/layout/$$cell.log || { echo "layout: errors in $$cell" >&2; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "layout: Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # generated link stimulus
 stream:
