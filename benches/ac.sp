@@ -6,6 +6,7 @@ arlight ac bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 
 * ----------------------------------------------------------------------
@@ -24,7 +25,7 @@ vrange rng   0 {vdd}
 * on one mismatch draw. RANGE is changed between the two analyses.
 xw  vdd 0 in out vrefpin ibias range pdk pda vrefs rng rx_world
 xa  0 outp outn vocm vocms adc_world
-xrx vdd vddo 0 in out vrefpin ibias range vocm 0 outp outn arlight_diff
+xrx vdd vddo 0 in out vrefpin ibias range vocm 0 outp outn arlight_diff_wired
 ip  pdk pda dc {iamb} ac 1
 
 .control

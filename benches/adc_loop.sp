@@ -5,6 +5,7 @@ arlight adc_loop bench
 .param iamb=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include tops.inc
 .include world.inc
 .include adc_probed.inc
 
@@ -21,13 +22,13 @@ vlow  rngl  0 0
 * The receiver drives the driver's input, so OUT has its real impedance
 * in each range.
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight
+xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight_wired
 iph  pdkh pdah dc {iamb}
 xah  0 outph outnh vocmh vocms adc_world
 xdh  vddo 0 outh vrefh vocmh ibh outph outnh spah spbh snah snbh cmah cmbh fah fbh adc_probed
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight
+xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight_wired
 ipl  pdkl pdal dc {iamb}
 xal  0 outpl outnl vocml vocms adc_world
 xdl  vddo 0 outl vrefl vocml ibl outpl outnl spal spbl snal snbl cmal cmbl fal fbl adc_probed

@@ -7,6 +7,7 @@ arlight dc bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 
 vdd   vdd   0 {vdd}
@@ -18,12 +19,12 @@ vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
 xah  0 outph outnh vocmh vocms adc_world
-xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
+xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff_wired
 iph  pdkh pdah dc {iamb}
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
 xal  0 outpl outnl vocml vocms adc_world
-xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
+xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff_wired
 ipl  pdkl pdal dc {iamb}
 
 .control

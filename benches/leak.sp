@@ -4,6 +4,7 @@ arlight leak bench
 * ----------------------------------------------------------------------
 .include ../cells/arlight_core.spice
 .include world.inc
+.include tops.inc
 .include probed.inc
 
 vdd   vdd   0 {vdd}

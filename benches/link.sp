@@ -6,6 +6,7 @@ arlight link bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 .include link_stream.inc
 
@@ -29,14 +30,14 @@ xdata stream 0 link_stream
 * high range
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
 xah  0 outph outnh vocmh vocms adc_world
-xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
+xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff_wired
 iph  pdkh pdah dc {iamb + ipp_high/2}
 gdh  pdkh pdah stream 0 {ipp_high/2}
 
 * low range
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
 xal  0 outpl outnl vocml vocms adc_world
-xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
+xrxl vdd vddo 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff_wired
 ipl  pdkl pdal dc {iamb + ipp_low/2}
 gdl  pdkl pdal stream 0 {ipp_low/2}
 

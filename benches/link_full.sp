@@ -6,6 +6,7 @@ arlight link bench at set swings
 .include ../cells/arlight_core.spice
 .include world.inc
 .include link_stream.inc
+.include tops.inc
 .include probed.inc
 
 * ----------------------------------------------------------------------

@@ -5,6 +5,7 @@ arlight loop bench
 .param iamb=5u
 .include ../cells/arlight_core.spice
 .include world.inc
+.include tops.inc
 .include probed.inc
 
 

@@ -6,6 +6,7 @@ arlight noise bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 
 vdd   vdd   0 {vdd}
@@ -16,7 +17,7 @@ vhigh rngh  0 {vdd}
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
 xah  0 outph outnh vocmh vocms adc_world
-xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
+xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff_wired
 
 * The photocurrent source is ideal, so its shot noise stays out of the total.
 iph  pdkh pdah dc {iamb} ac 1

@@ -5,6 +5,7 @@ arlight overload bench
 .param iamb=50u iover_high=400u iover_low=1.2m
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include tops.inc
 .include world.inc
 
 * ----------------------------------------------------------------------
@@ -18,11 +19,11 @@ vlow  rngl  0 0
 * ambient steps past the limit for 50 us and returns
 * ----------------------------------------------------------------------
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs vdd rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight
+xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight_wired
 iph  pdkh pdah pwl(0 {iamb} 10u {iamb} 10.1u {iover_high} 60u {iover_high} 60.1u {iamb})
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight
+xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight_wired
 ipl  pdkl pdal pwl(0 {iamb} 10u {iamb} 10.1u {iover_low} 60u {iover_low} 60.1u {iamb})
 
 .control

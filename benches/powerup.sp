@@ -5,6 +5,7 @@ arlight powerup bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 
 * ----------------------------------------------------------------------
@@ -17,11 +18,11 @@ vrefp vrefsp 0 pwl(0 0 2u {vdd/2})
 vlowp rnglp 0 0
 
 xwph  vddp 0 inph outph vrefph ibph rangeph pdkph pdaph vrefsp vddp rx_world
-xrxph vddp 0 inph outph vrefph ibph rangeph 0 arlight
+xrxph vddp 0 inph outph vrefph ibph rangeph 0 arlight_wired
 iphp  pdkph pdaph dc 50u
 
 xwpl  vddp 0 inpl outpl vrefpl ibpl rangepl pdkpl pdapl vrefsp rnglp rx_world
-xrxpl vddp 0 inpl outpl vrefpl ibpl rangepl 0 arlight
+xrxpl vddp 0 inpl outpl vrefpl ibpl rangepl 0 arlight_wired
 iplp  pdkpl pdapl dc 50u
 
 * ----------------------------------------------------------------------
@@ -34,19 +35,19 @@ vrefa vrefsa 0 {vdd/2}
 vlowa rngla 0 0
 
 xwah  vdda 0 inah outah vrefah ibah rangeah pdkah pdaah vrefsa vdda rx_world
-xrxah vdda 0 inah outah vrefah ibah rangeah 0 arlight
+xrxah vdda 0 inah outah vrefah ibah rangeah 0 arlight_wired
 ipha  pdkah pdaah pwl(0 0 10u 0 11u 50u)
 
 xwal  vdda 0 inal outal vrefal ibal rangeal pdkal pdaal vrefsa rngla rx_world
-xrxal vdda 0 inal outal vrefal ibal rangeal 0 arlight
+xrxal vdda 0 inal outal vrefal ibal rangeal 0 arlight_wired
 ipla  pdkal pdaal pwl(0 0 10u 0 11u 50u)
 
 xwdh  vdda 0 indh outdh vrefdh ibdh rangedh pdkdh pdadh vrefsa vdda rx_world
-xrxdh vdda 0 indh outdh vrefdh ibdh rangedh 0 arlight
+xrxdh vdda 0 indh outdh vrefdh ibdh rangedh 0 arlight_wired
 iphd  pdkdh pdadh pwl(0 50u 10u 50u 11u 0)
 
 xwdl  vdda 0 indl outdl vrefdl ibdl rangedl pdkdl pdadl vrefsa rngla rx_world
-xrxdl vdda 0 indl outdl vrefdl ibdl rangedl 0 arlight
+xrxdl vdda 0 indl outdl vrefdl ibdl rangedl 0 arlight_wired
 ipld  pdkdl pdadl pwl(0 50u 10u 50u 11u 0)
 
 * ----------------------------------------------------------------------
@@ -63,18 +64,20 @@ vipwh vipwh 0 {vdd}
 xwwh  vdda 0 inwh outwh vrefwh ibwh rangewh pdkwh pdawh vrefsa vdda rx_world
 xawh  0 outpwh outnwh vocmwh vocmw adc_world
 rpdwh pdw pdwh 1k noisy=0
-xrxwh vipwh vipwh 0 inwh outwh vrefwh ibwh rangewh vocmwh pdwh outpwh outnwh arlight_diff
+xrxwh vipwh vipwh 0 inwh outwh vrefwh ibwh rangewh vocmwh pdwh outpwh outnwh arlight_diff_wired
 iphw  pdkwh pdawh dc 50u
 
 vipwl vipwl 0 {vdd}
 xwwl  vdda 0 inwl outwl vrefwl ibwl rangewl pdkwl pdawl vrefsa rngla rx_world
 xawl  0 outpwl outnwl vocmwl vocmw adc_world
 rpdwl pdw pdwl 1k noisy=0
-xrxwl vipwl vipwl 0 inwl outwl vrefwl ibwl rangewl vocmwl pdwl outpwl outnwl arlight_diff
+xrxwl vipwl vipwl 0 inwl outwl vrefwl ibwl rangewl vocmwl pdwl outpwl outnwl arlight_diff_wired
 iplw  pdkwl pdawl dc 50u
 
 .control
 set num_threads=1
+* KLU takes about a third less time than the default solver on this deck.
+option klu
 save v(outph) v(vrefph) v(outpl) v(vrefpl) v(outah) v(vrefah) v(outal) v(vrefal)
 +    v(outdh) v(vrefdh) v(outdl) v(vrefdl) v(outwh) v(vrefwh) v(outwl) v(vrefwl)
 +    v(outpwh) v(outnwh) v(outpwl) v(outnwl) v(ibwh) v(ibwl) v(vipwh) v(vipwl)

@@ -5,6 +5,7 @@ arlight psrr bench
 .param iamb=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include tops.inc
 .include world.inc
 
 * Ripple reaches the photodiode cathodes and RANGE through VDD. VREF comes
@@ -14,11 +15,11 @@ vref  vrefs 0 {vdd/2}
 vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs vdd rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight
+xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight_wired
 iph  pdkh pdah dc {iamb}
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight
+xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight_wired
 ipl  pdkl pdal dc {iamb}
 
 .control

@@ -5,6 +5,7 @@ arlight ripple bench
 .param iamb=5u
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include tops.inc
 .include world.inc
 
 vdd   vdd   0 {vdd}
@@ -13,11 +14,11 @@ vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight
+xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight_wired
 iph  pdkh pdah dc {iamb} ac 1
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight
+xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight_wired
 ipl  pdkl pdal dc {iamb} ac 1
 
 .control

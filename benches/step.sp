@@ -5,6 +5,7 @@ arlight step bench
 .param iamb=0
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
+.include tops.inc
 .include world.inc
 
 * 20 mV steps at OUT with 1 ns edges
@@ -15,12 +16,12 @@ vhigh rngh  0 {vdd}
 vlow  rngl  0 0
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
-xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight
+xrxh vdd 0 inh outh vrefh ibh rangeh 0 arlight_wired
 iph  pdkh pdah dc {iamb}
 ish  pdkh pdah pulse(0 1u {tstep} 1n 1n 10u 20u)
 
 xwl  vdd 0 inl outl vrefl ibl rangel pdkl pdal vrefs rngl rx_world
-xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight
+xrxl vdd 0 inl outl vrefl ibl rangel 0 arlight_wired
 ipl  pdkl pdal dc {iamb}
 isl  pdkl pdal pulse(0 10u {tstep} 1n 1n 10u 20u)
 

@@ -6,6 +6,7 @@ arlight supply bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 
 * one supply for each receiver and one for each driver
@@ -18,12 +19,12 @@ vocm  vocms 0 {vdd/2}
 
 xwh  vddh 0 inh outh vrefh ibh rangeh pdkh pdah vrefs vddh rx_world
 xah  0 outph outnh vocmh vocms adc_world
-xrxh vddh vddoh 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
+xrxh vddh vddoh 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff_wired
 iph  pdkh pdah dc {iamb}
 
 xwl  vddl 0 inl outl vrefl ibl rangel pdkl pdal vrefs 0 rx_world
 xal  0 outpl outnl vocml vocms adc_world
-xrxl vddl vddol 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff
+xrxl vddl vddol 0 inl outl vrefl ibl rangel vocml 0 outpl outnl arlight_diff_wired
 ipl  pdkl pdal dc {iamb}
 
 .control

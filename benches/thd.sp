@@ -6,6 +6,7 @@ arlight thd bench
 .include ../cells/arlight_core.spice
 .include ../cells/arlight.spice
 .include ../cells/arlight_diff.spice
+.include tops.inc
 .include world.inc
 
 vdd   vdd   0 {vdd}
@@ -16,7 +17,7 @@ vhigh rngh  0 {vdd}
 
 xwh  vdd 0 inh outh vrefh ibh rangeh pdkh pdah vrefs rngh rx_world
 xah  0 outph outnh vocmh vocms adc_world
-xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff
+xrxh vdd vddo 0 inh outh vrefh ibh rangeh vocmh 0 outph outnh arlight_diff_wired
 iph  pdkh pdah dc {iamb} ac 1
 isig pdkh pdah dc 0 sin(0 1u 1meg)
 
@@ -24,7 +25,7 @@ isig pdkh pdah dc 0 sin(0 1u 1meg)
 set num_threads=1
 * KLU takes about 15% less time than the default solver on this deck.
 option klu
-save outh outph outnh xrxh.xrx.gate
+save outh outph outnh xrxh.xtop.xrx.gate
 
 * drive for 1.0 Vpp at this corner
 ac lin 1 1meg 1meg
@@ -58,8 +59,8 @@ while run le 17
   tran 0.5n 6u
   let diff = v(outph) - v(outnh)
   fourier 1meg v(outh) diff
-  meas tran gate_start find v(xrxh.xrx.gate) at=0
-  meas tran gate_mean avg v(xrxh.xrx.gate) from=5u to=6u
+  meas tran gate_start find v(xrxh.xtop.xrx.gate) at=0
+  meas tran gate_mean avg v(xrxh.xtop.xrx.gate) from=5u to=6u
   let gate_shift = (gate_mean - gate_start)*1e3
   set gate_text = "$&gate_shift"
   foreach index 1 2

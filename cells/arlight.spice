@@ -7,9 +7,4 @@
 xbias VDD VSS IBIAS PD pdb iamp iloopn iloopp       arlight_bias
 xcore VDD VSS IN OUT VREF iamp RANGE pdb            arlight_core
 xloop VDD VSS IN OUT VREF iloopn iloopp RANGE PD pdb gate gate arlight_loop
-
-* wire load estimates, removed once drawn
-CW1 IN   VSS 15f
-CW2 OUT  VSS 20f
-CW3 VREF VSS 10f
 .ends arlight

@@ -70,7 +70,4 @@ XMP2C IAMP PC pm2 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.5
 XMP3  pm3  PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2   ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP3C ILOOPN PC pm3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire load estimates, removed once drawn
-CW1 PB VSS 5f
-CW2 NC VSS 5f
 .ends arlight_bias

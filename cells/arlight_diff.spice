@@ -6,9 +6,4 @@
 .subckt arlight_diff VDD VDDO VSS IN OUT VREF IBIAS RANGE VOCM PD OUTP OUTN
 xrx  VDD  VSS IN  OUT  VREF IBIAS RANGE PD arlight
 xadc VDDO VSS OUT VREF VOCM IBIAS PD    OUTP OUTN arlight_adc
-
-* wire load estimates, removed once drawn
-CW1 OUTP VSS 10f
-CW2 OUTN VSS 10f
-CW3 VOCM VSS 5f
 .ends arlight_diff

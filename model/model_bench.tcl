@@ -98,8 +98,8 @@ run_deck loop_ac [list @GATE_H@ [dict get $operating high] @GATE_L@ [dict get $o
 if {[catch {
     set c_pd     [fit::element_value benches/world.inc rx_world cpd]
     set r_pd     [fit::element_value benches/world.inc rx_world rpd]
-    set c_wire_in  [fit::element_value cells/arlight.spice arlight CW1]
-    set c_wire_out [fit::element_value cells/arlight.spice arlight CW2]
+    set c_wire_in  [fit::element_value benches/tops.inc arlight_wires CW1]
+    set c_wire_out [fit::element_value benches/tops.inc arlight_wires CW2]
 } message]} {
     fail $message
 }

@@ -5,6 +5,7 @@ arlight model receiver reference
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/arlight.spice
+.include @ROOT@/benches/tops.inc
 .include @ROOT@/benches/world.inc
 
 * ----------------------------------------------------------------------
@@ -20,7 +21,7 @@ vlow  rngl  0 0
 * ----------------------------------------------------------------------
 .subckt rx_ac VDD VREFS RANGES OUT IAMB=0
 xw  VDD 0 in OUT vref ibias range pdk pda VREFS RANGES rx_world
-xrx VDD 0 in OUT vref ibias range 0 arlight
+xrx VDD 0 in OUT vref ibias range 0 arlight_wired
 ip  pdk pda dc {IAMB} ac 1
 .ends rx_ac
 
