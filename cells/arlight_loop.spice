@@ -350,12 +350,4 @@ XMPN5  FL     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29
 XMPN6  FR     PD     VSS    VSS sky130_fd_pr__nfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMPP3  NR     PDB    VDD    VDD sky130_fd_pr__pfet_01v8     W=1   L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* wire load estimates, removed once drawn
-CW1 IN   VSS 10f
-CW2 GATE VSS 10f
-CW3 LP   VSS 5f
-CW4 FL   VSS 5f
-CW5 FR   VSS 5f
-CW6 SRC  VSS 5f
-
 .ends arlight_loop

@@ -18,12 +18,13 @@ and those of cases 17 to 20 are in the model, its bench and its tests.
 Cases 21 and 22 are cases 22 and 23 of the review of the modes (Design
 review of the architecture, section Review of the modes), whose fixes are in
 the differential driver and its benches. Cases 23 to 25 are cases 19 to 21
-of the same review, and cases 26 and 27 are cases 27 and 30 of the review
-of the drawn IP and the sampling ADC (Design review of the architecture,
-section Review of the drawn IP and the sampling ADC). Their fixes are in
-the power-down of every block, the acquisition boost of the loop and the
-testbenches that judge them. The last column names the bench, row or run
-that shows the fix.
+of the same review, and cases 26 to 29 are cases 27, 30, 24 and 28 of the
+review of the drawn IP and the sampling ADC (Design review of the
+architecture, section Review of the drawn IP and the sampling ADC). Their
+fixes are in the power-down of every block, the acquisition boost of the
+loop, the drawn bias block, loop and top, and the testbenches and
+configurations that judge them. The last column names the bench, row or
+run that shows the fix.
 
 2 Findings
 ==========
@@ -316,8 +317,8 @@ The findings, their severity and their fixes are listed in the following table.
        that join them. The probe include puts one between the core's IN and
        the loop's IN, and the loop's GATE and BOOST pins meet at the top
        level so that a testbench can put one between them.
-     - sink_leakage in the leak bench, dead_zone in the boost bench,
-       boost_quiet_full in the link_full bench
+     - sink_leakage in the leak bench, dead_zone in the boost bench and
+       boost_quiet_full in the link_full bench, each on the drawn loop
    * - 27
      - A 1 MHz sine of 1.0 Vpp leaves about 0.19 V on LP, beyond any dead
        zone that fits the eye, so the boost acts in the thd run.
@@ -326,6 +327,30 @@ The findings, their severity and their fixes are listed in the following table.
        period of its 1.0 Vpp run, and thd and swing are judged with the
        boost in place.
      - gate_shift, thd and swing in the thd bench
+   * - 28
+     - The plan listed the assembled top as the receiver configuration's
+       leaf. A listed parent hides its children's layouts, and the model's
+       block runs, which characterise the bias block, the core and the loop,
+       would lose the blocks that they characterise.
+     - high
+     - The receiver's configuration lists the four leaves, arlight_bias,
+       arlight_core, arlight_loop and arlight_adc, the first three with
+       their layouts. The decks include arlight and arlight_diff as
+       schematics, and the assembled arlight is judged in a configuration
+       of its own.
+     - every row of the receiver's configuration on the extracted bias
+       block, core and loop; model_bandwidth; top_bandwidth in the top's
+       configuration
+   * - 29
+     - The tops' wire estimates sat in the tops' own files, which are also
+       their LVS schematics, and LVS fails on ideal elements. Deleting them
+       would have broken the model bench, which read two of them.
+     - high
+     - arlight and arlight_diff hold kit devices only. Their wire estimates
+       are in the bench include tops.inc, which wraps both tops and which
+       every deck, the probe include and the model bench use. Each estimate
+       is at least what the extracted top shows on its net.
+     - LVS of arlight in the top's configuration; model_bandwidth
 
 3 Checked and found to hold
 ===========================
