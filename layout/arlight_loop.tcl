@@ -1406,6 +1406,11 @@ foreach net {VREF IBN IBP RANGE PD BOOST} {
     pin $net metal3 [expr {$trunk($net) - 0.2}] 0 [expr {$trunk($net) + 0.2}] 0.4
 }
 
+# LP is labelled without a port, so that benches can probe it by name
+# even when a layout fault breaks the match.
+box values [um [expr {$trunk(LP) - 0.2}]] [um 0] [um [expr {$trunk(LP) + 0.2}]] [um 0.4]
+label LP c metal3
+
 select top cell
 gds write arlight_loop
 quit -noprompt
