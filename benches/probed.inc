@@ -12,5 +12,5 @@ xcore  VDD VSS IN OUT VREF iamp RANGE pdb       arlight_core
 xloop  VDD VSS insink SENSE VREF iloopn iloopp RANGE VSS pdb gate boost arlight_loop
 vsink  IN    insink 0
 vboost boost gate   0
-xwires IN OUT VREF VSS                          arlight_wires
+xwires IN OUT VREF RANGE VSS IBIAS VSS          arlight_wires
 .ends rx_probed
