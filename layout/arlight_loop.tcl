@@ -693,11 +693,13 @@ set boost(vdd_x)     [expr {$bx + 73.6}]
 set boost(res_x)     [expr {$bx + 101.16}]
 set boost(res_y)     [expr {$by + 103.2}]
 
-# metal3 spines, left channel
+# metal3 spines, left channel. IBP runs between VREF and BOOST over the
+# whole of VREF's run, as a shield, because VREF carries the data's edges
+# and BOOST's current is read at the top.
 set boost(lp_x)      [expr {$bx + 1.0}]
 set boost(vref_x)    [expr {$bx + 1.9}]
-set boost(boost_x)   [expr {$bx + 2.8}]
-set boost(ibp_x)     [expr {$bx + 3.7}]
+set boost(ibp_x)     [expr {$bx + 2.8}]
+set boost(boost_x)   [expr {$bx + 3.7}]
 set boost(dda_x)     [expr {$bx + 4.6}]
 set boost(cda_x)     [expr {$bx + 5.5}]
 set boost(cg_x)      [expr {$bx + 6.4}]
@@ -1349,7 +1351,7 @@ foreach {x y1 y2} [list \
         $boost(lp_x)    $boost(lp_y)                    $boost(gate_y) \
         $boost(vref_x)  $boost(vref_y)                  [expr {$boost(cp_y) - 7.255}] \
         $boost(boost_x) [expr {$boost(do_y) - 0.7}]     [expr {$boost(co_y) - 0.44}] \
-        $boost(ibp_x)   [expr {$boost(er_y) - 4.14}]    $boost(ibp_y) \
+        $boost(ibp_x)   $boost(vref_y)                  [expr {$boost(cp_y) - 7.255}] \
         $boost(dda_x)   [expr {$boost(dp_y) + 1.5}]     [expr {$by + 95.0}] \
         $boost(cda_x)   [expr {$by + 66.0}]             $boost(drain_y) \
         $boost(cg_x)    [expr {$boost(ck1_y) - 0.15}]   [expr {$boost(cyf_y) - 0.235}] \
