@@ -98,11 +98,15 @@ plots: layout-plot
 	signoff sim $(CONFIG) powerup -j $(PLOTS_JOBS) --corner tt
 	gnuplot -e "sim='$(PLOTS_SIM)'; out='doc/plots'; commit='$(PLOTS_COMMIT)'" doc/plots.gp
 
-# layout picture for the datasheet, outside CI
+# layout pictures for the datasheet, outside CI
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout-plot: layout
 	$(KLAYOUT) -zz -r doc/layout_plot.py -rd gds=$(LAYOUT_GDS) \
-	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/plots/layout.png \
+	  -rd lyp=$(LYP) -rd png=doc/plots/layout.png \
 	  -rd label='arlight_core, drawn layout from make layout of commit $(PLOTS_COMMIT)'
+	$(KLAYOUT) -zz -r doc/layout_plot.py -rd gds=build/layout/arlight.gds \
+	  -rd lyp=$(LYP) -rd png=doc/plots/layout_arlight.png \
+	  -rd label='arlight, assembled top from make layout of commit $(PLOTS_COMMIT)'
 
 # crossings outside the sign-off corners, recorded in doc/crossings.md
 CROSSINGS := sweeps/crossings.toml

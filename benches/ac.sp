@@ -30,6 +30,7 @@ ip  pdk pda dc {iamb} ac 1
 
 .control
 set num_threads=1
+option klu
 save out vrefpin outp outn
 
 * high range, midband at 1 MHz and -3 dB point above it

@@ -61,6 +61,7 @@ ibfl 0 fbl  dc 0 ac {ibuf}
 
 .control
 set num_threads=1
+option klu
 
 * ----------------------------------------------------------------------
 * one loop at a time, voltage then current injection

@@ -27,6 +27,7 @@ vsweep out   vrefs pwl(0 0 20u -0.3 320u 0.3 620u -0.3)
 
 .control
 set num_threads=1
+option klu
 * A DC sweep of this bench landed on false solutions next to the edges
 * once gmin stepping was cut to keep it fast, so OUT is ramped up and down
 * at 2 mV/us instead and the boost follows one continuous path. Its small

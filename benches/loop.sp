@@ -26,6 +26,7 @@ vpl  sensel outl dc 0 ac 1
 
 .control
 set num_threads=1
+option klu
 ac dec 40 10 100meg
 
 * T = -v(OUT)/v(SENSE) for a series voltage probe into a high-impedance input

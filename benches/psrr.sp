@@ -24,6 +24,7 @@ ipl  pdkl pdal dc {iamb}
 
 .control
 set num_threads=1
+option klu
 ac dec 10 10k 1meg
 meas ac sh find vdb(outh) at=100k
 meas ac sl find vdb(outl) at=100k

@@ -23,6 +23,7 @@ ipl  pdkl pdal dc {iamb} ac 1
 
 .control
 set num_threads=1
+option klu
 ac dec 20 100 2meg
 meas ac rh120 find vdb(outh) at=120
 meas ac rl120 find vdb(outl) at=120

@@ -27,6 +27,7 @@ isl  pdkl pdal pulse(0 10u {tstep} 1n 1n 10u 20u)
 
 .control
 set num_threads=1
+option klu
 save v(outh) v(outl)
 tran 0.1n 1.2u 0 0.1n
 

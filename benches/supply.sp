@@ -29,6 +29,7 @@ ipl  pdkl pdal dc {iamb}
 
 .control
 set num_threads=1
+option klu
 tran 10n 20u
 
 * The photocurrent flows through each photodiode's own cathode source and is taken out.

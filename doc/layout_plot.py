@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# layout_plot.py  layout picture of the drawn core
+# layout_plot.py  layout picture of a drawn cell
 # ----------------------------------------------------------------------
 # Runs inside KLayout (klayout -zz -r), whose -rd options set gds, lyp,
 # png and label, the caption naming the build. Magic's plot needs a display

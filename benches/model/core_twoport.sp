@@ -48,6 +48,7 @@ il2 0 outl2 dc 0 ac 1
 
 .control
 set num_threads=1
+option klu
 save v(inh1) v(outh1) v(inh2) v(outh2) v(inl1) v(outl1) v(inl2) v(outl2)
 ac dec 20 10k 1g
 

@@ -81,6 +81,7 @@ vgmd  xmd.gate 0 {vdd/2}
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save all

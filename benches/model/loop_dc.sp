@@ -45,6 +45,7 @@ vgsl  xsl.gate gsw 0
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -32,6 +32,7 @@ xl2 vdd vrefs rngl outl2 rx_ac IAMB=@IAMB2@
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(outh1) v(outl1) v(outh2) v(outl2)
