@@ -69,7 +69,7 @@ place arlight_bias $bias_x $bias_y
 place arlight_loop $loop_x $loop_y
 
 # loop trunks that end on its lower edge
-foreach {net offset} {VREF 187.5 IBN 189.0 IBP 190.5 RANGE 193.5 PD 196.5 BOOST 198.0} {
+foreach {net offset} {VREF 187.5 IBN 189.0 IBP 190.5 RANGE 193.5 PD 196.5} {
     set trunk($net) [expr {$loop_x + $offset}]
 }
 
@@ -127,14 +127,18 @@ vbar metal3 $in_x $in_y $top 0.4
 v2 $in_x $in_loop_y
 hbar metal2 $in_x [expr {$loop_x + 0.4}] $in_loop_y 0.4
 
-# GATE and BOOST meet on metal5 over the loop
-set gate_y [expr {$loop_y + 176.05}]
-set gate_x [expr {$loop_x - 2.4}]
+# GATE and BOOST meet on metal5 over the loop, which lands on the boost's
+# spine inside it
+set gate_y  [expr {$loop_y + 176.05}]
+set gate_x  [expr {$loop_x - 2.4}]
+set boost_x [expr {$loop_x + 206.7}]
+set boost_y [expr {$loop_y + 100.0}]
 hbar metal4 $gate_x [expr {$loop_x + 0.6}] $gate_y 0.5
 v4 $gate_x $gate_y
-hbar metal5 $gate_x $trunk(BOOST) $gate_y 1.6
-v4 $trunk(BOOST) $gate_y
-v3 $trunk(BOOST) $gate_y
+hbar metal5 [expr {$gate_x - 0.8}] [expr {$boost_x + 0.8}] $gate_y 1.6
+vbar metal5 $boost_x $boost_y [expr {$gate_y + 0.8}] 1.6
+v4 $boost_x $boost_y
+v3 $boost_x $boost_y
 
 # RANGE from the core's range input down to the channel and the left edge
 set range_x [expr {$core_x + 52.5}]

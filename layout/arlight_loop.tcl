@@ -139,7 +139,7 @@ foreach {net level} {NR 1 PD 1 DL 2 IBN 2 VBPC 3 VREF 3 PDB 4 FL 4 FR 5 VBNC 6 I
 
 # trunks for the boost section, left to right
 set k 0
-foreach net {LP VREF IBN IBP VBNC RANGE RANGEB PD BOOST} {
+foreach net {LP VREF IBN IBP VBNC RANGE RANGEB PD} {
     set trunk($net) [expr {$right - 14.0 + $k * 1.5}]
     incr k
 }
@@ -1375,8 +1375,9 @@ v2 $boost(cg_x) [expr {$by + 88.0}]
 # joins between the main part and the boost
 # ======================================================================
 
-# each stub back to its trunk on metal2
-foreach net {LP VREF IBN IBP VBNC RANGE RANGEB PD BOOST} {
+# each stub back to its trunk on metal2. BOOST has no trunk, so that the
+# node that the top joins to GATE carries as little wire as it can.
+foreach net {LP VREF IBN IBP VBNC RANGE RANGEB PD} {
     set y $boost([string tolower $net]_y)
     hbar metal2 [expr {$trunk($net) - 0.2}] $bx $y 0.4
     v2 $trunk($net) $y
@@ -1404,9 +1405,10 @@ pin OUT    metal2 0 [expr {$rl_top - 0.2}] 0.4 [expr {$rl_top + 0.2}]
 pin IN     metal2 0 [expr {$row_b + 8.8}] 0.4 [expr {$row_b + 9.2}]
 pin GATE   metal4 0 [expr {$gate_y - 0.25}] 0.6 [expr {$gate_y + 0.25}]
 pin PDB    metal2 0 [expr {$c2(PDB) - 0.2}] 0.4 [expr {$c2(PDB) + 0.2}]
-foreach net {VREF IBN IBP RANGE PD BOOST} {
+foreach net {VREF IBN IBP RANGE PD} {
     pin $net metal3 [expr {$trunk($net) - 0.2}] 0 [expr {$trunk($net) + 0.2}] 0.4
 }
+pin BOOST metal3 [expr {$boost(boost_x) - 0.2}] 99.8 [expr {$boost(boost_x) + 0.2}] 100.2
 
 # LP is labelled without a port, so that benches can probe it by name
 # even when a layout fault breaks the match.
