@@ -12,7 +12,7 @@ KLAYOUT ?= klayout
 PDK_ROOT   ?= /opt/pdk
 LAYOUT_GDS := build/layout/arlight_core.gds
 
-.PHONY: all receiver test measure model-test layout signoff pending stream readme datasheet plots layout-plot crossings eye overload clean
+.PHONY: all receiver test measure model-test layout signoff $(SIGNOFF_RUNS) pending stream readme datasheet plots layout-plot crossings eye overload clean
 
 all: receiver
 
@@ -22,7 +22,11 @@ receiver: layout
 	signoff sim $(CONFIG) link --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
-test: measure model-test layout signoff pending
+# The tests, the layout and each configuration's sign-off run side by side,
+# each target's output kept together, and the pending list comes last.
+test:
+	$(MAKE) --no-print-directory -j --output-sync=target measure model-test signoff
+	$(MAKE) --no-print-directory pending
 
 measure:
 	$(TCLSH) tests/manchester.test
@@ -31,11 +35,13 @@ measure:
 model-test:
 	$(TCLSH) tests/model.test
 
-signoff: layout
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+SIGNOFF_RUNS := $(addprefix signoff-,$(basename $(notdir $(CONFIGS))))
+
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: layout
+	@echo "signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -46,11 +46,11 @@ set num_threads=1
 * KLU takes about 15% less time than the default solver on this deck.
 option klu
 save v(outh) v(vrefh) v(outl) v(vrefl) v(outph) v(outnh) v(outpl) v(outnl)
-* Step at most 1 ns, 1/50 of a chip; the stream's 2 ns edges are breakpoints
-* of its PWL. A 0.25 ns ceiling gave the same eye margins to 0.1 mV and took
-* over 2.8 times as long, run side by side (signoff sim of this bench at tt,
-* commit 8d19d66).
-tran 0.25n 25.7u 0 1n
+* Step at most 2 ns, 1/25 of a chip; the stream's 2 ns edges are breakpoints
+* of its PWL. With the loop drawn, a 1 ns ceiling gave the same eye margins
+* to 0.1 mV at tt and took 1.5 times as long (signoff sim of commit
+* cdbd76b), and 0.25 ns against 1 ns did the same before (commit 8d19d66).
+tran 0.25n 25.7u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata link_high.txt v(outh) v(vrefh)

@@ -65,7 +65,9 @@ foreach swing 0.5 1.0
   alter ipl dc = dc_l
   alter gdh gain = gain_h
   alter gdl gain = gain_l
-  tran 0.25n 14.4u 0 1n
+  * A 1 ns ceiling moved every figure by under 0.2 mV and 0.1 nA at
+  * ss_hot_low_rc and took 1.5 times as long.
+  tran 0.25n 14.4u 0 2n
 
   let peak_h = vecmax(abs(v(xrxh.xloop.lp) - v(vrefh)))*1e3
   let peak_l = vecmax(abs(v(xrxl.xloop.lp) - v(vrefl)))*1e3

@@ -29,7 +29,9 @@ isl  pdkl pdal pulse(0 10u {tstep} 1n 1n 10u 20u)
 set num_threads=1
 option klu
 save v(outh) v(outl)
-tran 0.1n 1.2u 0 0.1n
+* A 0.1 ns ceiling read overshoots 0.01 points lower at tt and took about
+* three times as long.
+tran 0.1n 1.2u 0 0.5n
 
 * Light pulls OUT down, so the overshoot is a minimum. The plateau is a line
 * fitted over 60 to 100 ns after the edge and taken back to the peak, which

@@ -84,10 +84,13 @@ arlight_diff has these pins as well, listed in the following table.
 
 ## 2 Results
 
-The core (arlight_core, the amplifier with its feedback network and range
-inverter) is drawn, and every receiver figure below simulates its extracted
-netlist, with the bias block and the cancellation loop as transistor-level
-schematics with estimated wire loads. The model_bandwidth row compares the
+The bias block, the core (the amplifier with its feedback network and range
+inverter) and the cancellation loop are drawn, and every receiver figure
+below simulates their extracted netlists, with the differential driver as a
+transistor-level schematic. The top levels arlight and arlight_diff are
+included as schematics, and the wires that the assembled top draws between
+the blocks are estimated in benches/tops.inc, each estimate at least what
+the extracted top shows on that net. The model_bandwidth row compares the
 SystemVerilog model of section 3, fitted from block runs at each corner,
 with the transistors. Where names the worst corner and condition.
 
@@ -185,29 +188,29 @@ extracted core (commit 8dbfca6, before the model) and are recorded in the
 crossings document under doc/, the model's eye in the eye document, and the
 datasheet with every figure by range is there too.
 
-### 2.1 Drawn core
+### 2.1 Drawn blocks
 
-The core is drawn by one Magic script, layout/arlight_core.tcl, from the
-kit's device generators, and `make layout` builds it under build/layout.
-The input pair stands in common-centroid order (A B B A A B B A) with a dummy
-at each end, the PMOS mirror is interdigitated (A B B A) with dummies, the
-eleven 2 kOhm units of both ranges form one array in one orientation with a
-dummy at each end, and the eleven range switches are fingers of one row.
-IN and FH are kept away from OUT, FL and the OUT end of the resistor chain.
+Each block is drawn by one Magic script under layout/ from the kit's device
+generators, and `make layout` builds them under build/layout, followed by
+the top, which places them and writes its LEF. Matching is set by placement.
+The core's input pair stands in common-centroid order with a dummy at each
+end, its PMOS mirror is interdigitated, and its eleven 2 kOhm units form one
+array. In the bias block the reference stands between its copies in one row
+with a dummy at each end, and the five source switches are one cell side by
+side. In the loop the error amplifier's pair is in common-centroid order
+with dummies, its mirror and folding sources are interdigitated, the six
+integrating capacitor units form one array with the switched part in its
+outer columns, the sink and its degeneration units share one row, and the
+boost's tail and threshold units form one array beside their two resistor
+arrays.
 
-The core's own figures, from `signoff run signoff/arlight_core.toml` of the
-commit named above the results table, are given in the following table. The
-bandwidth is that of the core alone, fed from the bias block's schematic,
-with the photodiode model and the load.
+Each block and the top has a configuration of its own with DRC, LVS,
+extraction and one row, whose figures from the CI run named above the
+results table are given in the following table.
 
-| Figure | Value |
-|---|---|
-| DRC, Magic's full rules and KLayout's deck | 0 errors |
-| LVS, Magic and netgen | match, 37 devices and 8 ports |
-| area, bounding box | 9210 um2 (107.3 x 85.8 um) |
-| wiring capacitance, C-only extraction | 471 fF |
-| -3 dB bandwidth, worst corner (ff_hot_high_rc, high range) | 17.17 MHz (limit 15 MHz) |
-| -3 dB bandwidth, ss_hot, high and low range | 17.54 and 32.64 MHz |
+@@DRAWN_TABLE@@
+
+![Layout of arlight](doc/plots/layout_arlight.png)
 
 ![Layout of arlight_core](doc/plots/layout.png)
 
@@ -243,15 +246,19 @@ machines, which runs the benches at the specification's corners and holds
 each figure to its limit. Only SIGNOFF PASS, its last line, is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Two configurations are signed off. signoff/arlight.toml holds the
-receiver's and the driver's rows, with the extracted core in every bench,
-the model bench and its model_bandwidth row, and three planted circuit
-faults (the loop's inputs swapped, caught by ripple_high, the high-range
-feedback capacitor drawn too wide, caught by bandwidth, and a Miller
-capacitor of the driver returned to the wrong output, caught by
-adc_stability_diff). signoff/arlight_core.toml holds the drawn
-core alone: its DRC, LVS and extraction, its bandwidth row at six corners
-and the planted layout fault.
+Five configurations are signed off. signoff/arlight.toml holds the
+receiver's and the driver's rows, with the extracted bias block, core and
+loop in every bench, the model bench and its model_bandwidth row, and four
+planted faults (the loop's inputs swapped, caught by ripple_high, the
+high-range feedback capacitor drawn too wide, caught by bandwidth, a
+Miller capacitor of the driver returned to the wrong output, caught by
+adc_stability_diff, and the boost's pair drawn with its gates swapped,
+caught by dead_zone). signoff/arlight_core.toml holds the drawn core
+alone: its DRC, LVS and extraction, its bandwidth row at six corners and
+the planted layout fault. signoff/arlight_bias.toml and
+signoff/arlight_loop.toml hold the drawn bias block and loop with one row
+each, and signoff/arlight_macro.toml the assembled top with its LEF and
+its bandwidth row.
 
 On a fresh machine with ngspice, Magic, netgen, KLayout, Icarus Verilog,
 signoff and the sky130A PDK under PDK_ROOT, two commands set up and check
@@ -262,11 +269,11 @@ make          # the receiver at tt: ac, link and noise benches
 make test     # measurement and model tests, layout, signoff run on each configuration, pending list
 ```
 
-`make layout` builds the core's layout, `make readme RUN="..."` regenerates
+`make layout` builds the blocks' layouts and the top with its LEF, `make readme RUN="..."` regenerates
 the table above and `make datasheet RUN="..."` the datasheet's electrical
 characteristics from the last sign-off run, `make stream` regenerates the
 link bench's stimulus, `make plots` the datasheet's plots and the layout
-picture, `make eye` the model's PRBS-15 eye, `make overload` the runs past
+pictures, `make eye` the model's PRBS-15 eye, `make overload` the runs past
 the ambient limit, and `make crossings` the crossing runs. The last four are
 outside CI, and their results are recorded in doc/. `make plots` and
 `make eye` also need gnuplot (Debian's gnuplot-nox), which CI does not
@@ -279,10 +286,10 @@ The source tree is organised as shown in the following table.
 | Folder    | Contents |
 |-----------|----------|
 | cells/    | one SPICE subcircuit per block: arlight_bias, arlight_amp, arlight_feedback, arlight_loop, arlight_core and the top level arlight; the driver arlight_adc with its amplifier, common-mode feedback and follower (arlight_adc_amp, arlight_adc_cmfb, arlight_adc_buf); and the top level arlight_diff |
-| layout/   | the Magic script that draws arlight_core |
+| layout/   | the Magic scripts that draw arlight_bias, arlight_core and arlight_loop, and the top arlight that places them and writes its LEF |
 | model/    | the SystemVerilog model of the receiver, its bandwidth and eye testbenches, and the model bench with its fits (Tcl) |
-| benches/  | plain ngspice testbenches, one per bench of the sign-off configuration, their shared includes, the link stimulus generator, slicer and error counter (Tcl), and the model bench's block-run decks under benches/model/ |
+| benches/  | plain ngspice testbenches, one per bench of the sign-off configurations, their shared includes (with the tops' wire estimates in tops.inc), the link stimulus generator, slicer and error counter (Tcl), and the model bench's block-run decks under benches/model/ |
 | tests/    | measurement and model tests, their parameter files under tests/cases/, and the planted fault patches |
-| signoff/  | sign-off configurations of the receiver and the drawn core, the locked limits and the pending list |
+| signoff/  | sign-off configurations of the receiver, each drawn block and the assembled top, the locked limits and the pending list |
 | sweeps/   | configurations of the corner crossings and of the overload runs, run outside CI |
 | doc/      | datasheet and its plots, design review record, design notes, crossing results, and their generators: results and datasheet tables (Tcl), plots (gnuplot), layout picture (KLayout Python, which has no Tcl) |

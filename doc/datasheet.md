@@ -40,10 +40,10 @@ shown below with the photodiode and load of the testbench.
 
 Unless another run is named, every figure comes from the sign-off run
 `signoff run signoff/arlight.toml` of commit 31391aa on 2026-12-23, the CI
-run on a fresh clone, which ended SIGNOFF PASS with every row met. It simulates the extracted layout of the
-core (arlight_core, capacitance only) with the transistor-level schematics
-of the bias block, the cancellation loop and the differential driver of
-section 7, which carry estimated wire loads. The ac, dc, noise, thd,
+run on a fresh clone, which ended SIGNOFF PASS with every row met. It simulates the extracted layouts of the
+bias block, the core and the cancellation loop (capacitance only) with the
+transistor-level schematic of the differential driver of section 7, and
+estimates of the wires that the top draws between the blocks. The ac, dc, noise, thd,
 supply and link testbenches load OUT with the driver as well as with the
 specification's 2 pF and 10 kOhm, so the receiver's figures of section 4
 from those testbenches hold with the driver attached. The link_full
@@ -419,11 +419,44 @@ The differential transimpedance in the dark is shown below.
 
 ## 8 Layout
 
+### 8.1 Assembled receiver
+
+The receiver is delivered as one macro, arlight, drawn by layout/arlight.tcl.
+It places the core, the bias block and the loop, joins them with straight
+wires drawn by coordinates, and writes the LEF build/layout/arlight.lef
+(CLASS BLOCK, SIZE 489.500 BY 230.085 um, origin at the lower left corner).
+The loop's integrating and low-pass capacitors set most of the area of
+112,627 um2. Every pin lies on the boundary on metal with its label, at the
+places given in the following table (microns from the lower left corner).
+
+| Pin   | Metal  | Edge  | Place |
+|-------|--------|-------|-------|
+| VDD   | metal1 | left  | y 227.085 to 230.085, the upper rail |
+| VSS   | metal1 | lower | x 19.5 to 20.5 |
+| IN    | metal3 | upper | x 154.8 to 155.2 |
+| OUT   | metal3 | lower | x 87.9 to 88.5 |
+| VREF  | metal2 | left  | y 130.39 to 130.79 |
+| IBIAS | metal2 | left  | y 37.32 to 37.72 |
+| RANGE | metal2 | left  | y 3.8 to 4.2 |
+| PD    | metal2 | left  | y 1.8 to 2.2 |
+
+OUT leaves the core downwards to the loop's low-pass and the lower edge,
+while IN leaves it round the core's right side to the loop's sink and the
+upper edge, so that the two never run side by side. The integrating node
+GATE joins the boost's output on metal5 over the loop, away from OUT. The
+top's own wiring adds @@TOPWIRES@@ to the blocks' extracted capacitance,
+and benches/tops.inc estimates each pin's share at no less than that. The
+whole extracted top gives @@TOPBW@@ in the high range with 50 uA of ambient
+(`signoff run signoff/arlight_macro.toml` of @@RUN@@).
+
+![Layout of arlight](plots/layout_arlight.png)
+
+### 8.2 Core
+
 The core (the amplifier, the feedback network and the range inverter) is
 drawn by layout/arlight_core.tcl from the kit's device generators and
-measures 107.3 by 85.8 um (9210 um2). The bias block and the cancellation
-loop are not drawn. The following table gives where each port of the core
-is placed and on which metal.
+measures 107.3 by 85.8 um (9210 um2). The following table gives where each
+port of the core is placed and on which metal.
 
 | Port  | Metal  | Place |
 |-------|--------|-------|
@@ -463,7 +496,24 @@ bias block's schematic, gives the bandwidths in the following table
 
 ![Layout of arlight_core](plots/layout.png)
 
-The picture is made by doc/layout_plot.py from the layout that
+### 8.3 Bias block and loop
+
+The bias block (layout/arlight_bias.tcl) places each mirror's units in one
+row with the reference between its copies and a dummy at each end, and
+draws the five PD source switches as one cell side by side. The loop
+(layout/arlight_loop.tcl) draws the error amplifier's pair in
+common-centroid order with dummies, its mirror and folding sources
+interdigitated, the six 55 um integrating capacitor units as one array with
+the four that RANGE switches out in its outer columns, the sink with its
+degeneration units in one row, the low-pass resistors as one array of
+equal units beside two equal capacitors, and the boost's 84 tail and
+threshold units as one array beside its two arrays of degeneration units.
+In the boost section the quiet IBP spine runs between VREF and BOOST. Each
+block's own row is given in the following table (@@RUN@@).
+
+@@BLOCK_TABLE@@
+
+The pictures are made by doc/layout_plot.py from the layout that
 `make layout` builds.
 
 ## 9 Model

@@ -432,3 +432,98 @@ on OUT, and 83.5 mV at ff_cold at 1.0 Vpp. loop_stability reads 74.8
 degrees at ss_cold and acquisition_step 8.33 us at ss_hot. link_full
 takes 144 s a run at tt instead of 111 s.
 
+
+## 36 Drawing the bias block
+
+The bias block was drawn with every unit of a mirror in one row, the
+reference between its copies and a dummy at each end, and the five source
+switches as one cell side by side. The first cuts failed DRC twice: rings of
+unequal length on one line put contact rows at offset pitches (licon.2),
+which moving one column 0.6 um outward cleared, and a gate via sat 0.085 um
+from the NC wire (m2.2), which a jog of that wire cleared. The block's own
+row first read the worst deviation from 1:1 in percent, which hid a wrong
+cascode gate at ff_cold because the PMOS copies already run 6 % high there
+(XMN1, which feeds the PMOS reference, has no cascode and sits at PB). The
+row now holds each output's ratio between 0.98 and 1.08, where a missing
+unit reads about 0.5 or 1.9, a wrong cascode gate 0.93 and a missing
+cascode 0 or above 5.
+
+## 37 Drawing the loop in two sections
+
+The loop was drawn as its main part and its boost section, each first
+checked on its own against a schematic of its devices, and then joined in
+one script with the boost right of nine metal3 trunks. The main part met
+metal2 spacing between two 0.4 um tracks at 0.5 um pitch (m2.2, fixed
+with 0.3 um tracks), too little metal3 area between a via2 and a via3
+(m3.6, fixed with a pad at every stack) and MIM spacing to a bus over
+the capacitor array (capm.11, fixed by moving the bus 1.4 um from the
+plates). XRSB is drawn as eight 4.94 um units, 39.52 um against 39.5 um,
+because 39.5 um has no split into eight units on the grid. The boost
+section's lowest unit row first touched its VSS rail, which shorted the
+row, and the unit array was raised. At the join, CG, which links
+XMPN7 in the main part to the charge mirror in the boost, had no path
+between the sections until a stub and a metal3 run in the gap were added.
+
+## 38 The boost pair fault moved into the layout
+
+With the loop drawn, every testbench simulates its extracted netlist, so
+a fault patched into the loop's schematic no longer reaches a simulation.
+The planted boost pair fault now swaps the two gates in the loop's
+script and is built with `make layout`. The patched loop no longer
+matches its schematic, so its nets lose their names, and the boost
+testbench could not find LP. LP is therefore labelled in the loop's top
+cell without being a port, and the patched layout reads a dead zone of
+300 mV at tt against the row's 150 mV.
+
+## 39 VREF coupled into BOOST on the drawn loop
+
+On the first drawn loop, boost_quiet_full read 74.5 nA at ff_cold in the
+low range against 20 nA. A fit of the current through the 0 V source
+against the slopes of the nodes near BOOST gave 7.5 fF to VREF with a
+correlation of 0.966, against 7.1 fF in the extraction. VREF moves by
+25 mV on the data's edges through its 1 kOhm pin drive in the low range,
+and the BOOST and VREF spines of the boost section ran side by side for
+about 130 um. IBP, a quiet bias net, now runs between them over the
+whole of VREF's run. The extraction then gives 0.6 fF from BOOST to
+VREF, and link_full read 12.6 nA at ff_cold (signoff sim of commit
+cdbd76b). The first CI-like run then read 22.4 nA at ss_hot_low_rc, where
+the current followed GATE's slope (correlation 0.83, about 45 fF), that is
+GATE's start-up swing charging the wiring on BOOST. BOOST's trunk, which
+ran the full height of the main part beside PD, was removed, the loop's
+BOOST port moved onto the boost section's spine and the top's metal5 run
+from GATE lands there. BOOST then carries 26 fF of wiring against about
+50 fF, and link_full read 15.9 nA at ss_hot_low_rc and 9.3 nA at ff_cold
+(signoff sim of commit d289512).
+
+## 40 The top's via4 was not written
+
+Magic's via4 area includes the metal4 border, so a 0.8 um square drew no
+cut in the GDS, and the top's first LVS found GATE and BOOST apart on
+the metal5 run that joins them. The top draws via4 as a 1.2 um square,
+which gives one 0.8 um cut.
+
+## 41 The extracted loop doubled the transient time
+
+With the bias block and the loop extracted, each receiver testbench
+holds 285 loop devices and 826 capacitors of wiring in place of 217
+devices. The step testbench took 274 s of CPU at tt against 123 s with
+the schematic loop, and ac 488 s against about 300 s. KLU, which the dc,
+link and thd testbenches already used, brings step to 153 s, ac to 388 s
+and ripple from 212 to 182 s with the same figures, so every deck but
+the noise testbench now uses it (KLU breaks .noise). The power-up
+testbench, at 273 s against 172 s with KLU on the schematic loop, was
+given KLU before the loop was drawn.
+
+The first CI-like run with the drawn blocks (commit 36e4312 on a fresh
+clone) took 1907 s on 8 cores and 211 CPU minutes before it stopped at a
+failed row, against 1618 s and 182 CPU minutes for the whole of CI before
+the blocks were drawn. link took 2600 s of CPU against 1798 s, link_full
+2120 s against 1483 s and step 672 s against 540 s. These three have step
+ceilings, which the extracted loop's many small nodes now reach on every
+step. The link testbenches' ceiling went from 1 to 2 ns and the step
+testbench's from 0.1 to 0.5 ns. At tt the link testbench gave the same
+eye margins to 0.1 mV in 0.68 of the time, link_full moved every figure
+by under 0.2 mV and 0.1 nA at ss_hot_low_rc in 0.66 of the time, and step
+read overshoots 0.01 points higher in about a third of the time. make test
+also runs the tests, the layout and the five sign-off configurations side
+by side.
