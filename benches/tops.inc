@@ -7,7 +7,7 @@
 * that net.
 
 * receiver pins
-* The drawn top shows 18, 15, 42, 40, 34 and 1 fF on these nets beyond what
+* The drawn top shows 18, 15, 43, 40, 34 and 1 fF on these nets beyond what
 * its extracted blocks carry. Its inner joins (GATE, PDB, IAMP, ILOOPN and
 * ILOOPP, 7 to 36 fF each) cannot be reached from here and go without an
 * estimate, against 0.1 pF to 36 pF already on each.

@@ -182,8 +182,8 @@ proc table {begin end characteristics run_label data units} {
             set from [dict get {
                 model     model
                 block     "block run of the loop"
-                extracted "extracted core"
-                driver    "driver schematic, extracted core"
+                extracted "extracted blocks"
+                driver    "driver schematic, extracted blocks"
             } $source]
             lappend lines "| $parameter | $range | $least | $typical | $greatest | [dict get $units $row] | $from |"
         }

@@ -12,7 +12,7 @@ low  = "#b3401b"
 runs(bench)      = sim.".".bench."/spec/".bench
 values(bench)    = sim.".".bench."/spec/values.csv"
 rows(bench, key) = int(system(sprintf("grep -c '^%s' %s", key, values(bench))))
-byline(corners)  = sprintf("signoff sim at %s, commit %s, extracted core", corners, commit)
+byline(corners)  = sprintf("signoff sim at %s, commit %s, extracted blocks", corners, commit)
 
 # "tt iamb=5u" in values.csv to 5 (uA)
 ambient(where) = (level = where[strstrt(where, "=") + 1:], \

@@ -95,8 +95,9 @@ foreach line [lrange $lines 1 end] {
 # drawn and schematic cells of the run
 # ----------------------------------------------------------------------
 
-# signoff labels a run "schematic" whenever any cell in it is one, so the
-# run's netlists tell which cells were extracted.
+# signoff labels a run "schematic" whenever any cell in it is one, and
+# "configured" when every cell in it is extracted, so the run's netlists
+# tell which cells were extracted.
 set netlist_dir [file join [file dirname $spec_dir] netlists]
 set netlist_files [lsort [glob -nocomplain -directory $netlist_dir *.spice]]
 if {[llength $netlist_files] == 0} { fail "no netlists in $netlist_dir" }
@@ -131,7 +132,7 @@ set table {}
 lappend table "Results of $run_label, generated from its spec/table.md."
 if {[llength $drawn] > 0} {
     set sentence "Rows marked extracted simulate the extracted [words $drawn]"
-    if {[llength $schematic] > 0} { append sentence " with the schematics of [words $schematic]" }
+    if {[llength $schematic] > 0} { append sentence ", with the schematics of [words $schematic] where a bench holds them" }
     lappend table "$sentence."
 }
 lappend table ""
@@ -150,7 +151,7 @@ foreach line [lrange $lines 2 end] {
     if {[dict exists $sources $name]} {
         set from [lsort -unique [dict get $sources $name]]
         if {[llength $drawn] > 0} {
-            set from [lmap source $from {expr {$source eq "schematic" ? "extracted" : $source}}]
+            set from [lmap source $from {expr {$source in {schematic configured} ? "extracted" : $source}}]
         }
         set from [join [lsort -unique $from] ", "]
     }
