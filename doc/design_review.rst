@@ -374,3 +374,17 @@ clone). With the model bench added it took 25.9 minutes (169 CPU minutes,
 CI run of commit 13df84d on a fresh clone) on a machine that ran each
 simulation 2 to 3 times slower, after the link and power-up benches were
 given coarser step ceilings (design note 21).
+
+The review of the drawn IP and the sampling ADC found that, with the
+leaves listed and the tops included, the model's block runs and the loop
+testbench's break at the top level keep working, and that matched nets keep
+their names through extraction. In the CI run of commit bceee09 on a fresh
+clone, with the bias block, the core and the loop extracted,
+model_bandwidth read 3.8 % at its worst corner, the loop testbench 76.6
+degrees, and the boost and link_full testbenches probed LP by name. A
+layout fault that breaks the match also drops the names, so LP is
+labelled in the loop's top cell (design note 38). The plan allowed the
+drawn blocks and tops 20 CPU minutes. The whole of CI took 198 CPU
+minutes against 182 before and 27.5 minutes on 8 cores, after the
+extracted loop had first taken it to 211 CPU minutes and coarser step
+ceilings and KLU won most of that back (design note 41).
