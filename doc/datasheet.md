@@ -202,7 +202,7 @@ The eye of a PRBS-15 Manchester stream through the model is shown below
 The plots are made by doc/plots.gp and doc/eye.gp with gnuplot
 from fresh runs, and each names its run and whether it comes from the
 extracted blocks or the model. The transistor-level plots, and the figures
-quoted in this section, come from `make plots` at commit e420e15, the
+quoted in this section, come from `make plots` at commit 32ad7a0, the
 acquisition plot of section 6.5 included, and the eye from `make eye` as
 named in section 9.4.
 
