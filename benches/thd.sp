@@ -56,7 +56,10 @@ end
 while run le 17
   let amp = ipk*level
   alter @isig[sin] = [ 0 $&amp 1meg ]
-  tran 0.5n 6u
+  * Step at most 1 ns, 1/1000 of a period. The default 0.5 ns ceiling gave
+  * the same THD and swing to 0.0001 points and 0.1 mV at ff_cold and took
+  * 1.7 times as long.
+  tran 0.5n 6u 0 1n
   let diff = v(outph) - v(outnh)
   fourier 1meg v(outh) diff
   meas tran gate_start find v(xrxh.xtop.xrx.gate) at=0

@@ -526,4 +526,10 @@ eye margins to 0.1 mV in 0.68 of the time, link_full moved every figure
 by under 0.2 mV and 0.1 nA at ss_hot_low_rc in 0.66 of the time, and step
 read overshoots 0.01 points higher in about a third of the time. make test
 also runs the tests, the layout and the five sign-off configurations side
-by side.
+by side. The CI-like run of bceee09 then took 1648 s and 198 CPU minutes,
+but a second run of the same testbenches (commit d67bc91) took 1792 s and
+220 CPU minutes on the same machine, too near 30 minutes. The thd
+testbench, which had run at its default 0.5 ns ceiling, was given 1 ns,
+a thousandth of the sine's period. At ff_cold, its worst corner, THD, swing
+and the driver's THD and swing moved by under 0.0001 points and 0.1 mV,
+and the run took 198 s of CPU against 335 s.
