@@ -378,13 +378,14 @@ given coarser step ceilings (design note 21).
 The review of the drawn IP and the sampling ADC found that, with the
 leaves listed and the tops included, the model's block runs and the loop
 testbench's break at the top level keep working, and that matched nets keep
-their names through extraction. In the CI run of commit bceee09 on a fresh
+their names through extraction. In the CI run of commit 06de879 on a fresh
 clone, with the bias block, the core and the loop extracted,
 model_bandwidth read 3.8 % at its worst corner, the loop testbench 76.6
 degrees, and the boost and link_full testbenches probed LP by name. A
 layout fault that breaks the match also drops the names, so LP is
 labelled in the loop's top cell (design note 38). The plan allowed the
-drawn blocks and tops 20 CPU minutes. The whole of CI took 198 CPU
-minutes against 182 before and 27.5 minutes on 8 cores, after the
-extracted loop had first taken it to 211 CPU minutes and coarser step
-ceilings and KLU won most of that back (design note 41).
+drawn blocks and tops 20 CPU minutes. The extracted loop first took CI to
+211 CPU minutes against 182 before, and KLU and coarser step ceilings won
+that back: the CI run of commit 06de879 took 161 CPU minutes and 22.2
+minutes on 8 cores, while two earlier runs of nearly the same testbenches
+took 198 and 220 CPU minutes on the same machine (design note 41).

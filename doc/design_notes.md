@@ -532,4 +532,5 @@ but a second run of the same testbenches (commit d67bc91) took 1792 s and
 testbench, which had run at its default 0.5 ns ceiling, was given 1 ns,
 a thousandth of the sine's period. At ff_cold, its worst corner, THD, swing
 and the driver's THD and swing moved by under 0.0001 points and 0.1 mV,
-and the run took 198 s of CPU against 335 s.
+and the run took 198 s of CPU against 335 s. The CI-like run of commit
+06de879 then took 1334 s and 161 CPU minutes.
