@@ -80,7 +80,7 @@ arlight_diff has these pins as well, listed in the following table.
 | VDDO  | supply    | the driver's supply, at VDD |
 | VOCM  | analog in | output common mode, VREF - 0.1 V to VREF + 0.1 V, loads only gates |
 | PD    | digital in| the receiver's PD pin, which powers the driver down as well, with OUTP and OUTN at VSS |
-| OUTP, OUTN | analog out | OUTP - OUTN = VREF - OUT, so the difference rises with light; each drives 2 pF to VSS |
+| OUTP, OUTN | analog out | OUTP - OUTN = VREF - OUT, so the difference rises with light; each drives a steady 2 pF to VSS |
 
 ## 2 Results
 
@@ -169,14 +169,20 @@ that the link testbench carries only the two receivers with their drivers.
 
 Power-down and the acquisition boost have rows of their own. In
 power-down the receiver and the driver draw 0.04 uA at tt and at most
-0.2 uA at the hot corners from their supply pins, with IBIAS still fed and
-its pin at least 0.8 V below VDD, and OUT is back within 30 mV of VREF at
-most 4.6 us after PD falls. The boost brings OUT back within 0.2 V of VREF
-at most 9.2 us after a 50 uA ambient step either way, and its dead zone
-lies between 89 and 138 mV over the corners and 30 mismatch samples.
-Power-up now takes at most 31 us and acquisition from the dark 14.0 us,
-against 110 and 73 us before the boost, when the ambient arrived with a
-1 ns edge instead of today's 1 us edge. The data stays clear of the boost:
+0.2 uA at the sign-off corners, where the hot corners have slow
+transistors, from their supply pins, with IBIAS still fed and its pin at
+least 0.8 V below VDD. With fast transistors at 125 C the driver's PMOS
+leakage raises it to several microamperes. OUT is back within 30 mV of
+VREF at most 4.6 us after PD falls, with the ambient unchanged during
+power-down. A change of ambient while powered down is acquired again after
+the wake, which takes several times longer. The boost brings OUT back
+within 0.2 V of VREF at most 9.2 us after a 50 uA ambient step either way,
+and its dead zone lies between 89 and 138 mV over the corners and 30
+mismatch samples. Power-up with 50 uA of ambient now takes at most 31 us
+and acquisition from the dark 14.0 us, against 110 and 73 us before the
+boost, when the ambient arrived with a 1 ns edge instead of today's 1 us
+edge. In the dark power-up takes longer, most of all in the low range at
+the slow cold corner. The data stays clear of the boost:
 PRBS-7 at 0.5 Vpp on OUT leaves at most 34.1 mV on LP against the 40 mV
 that half the dead zone's floor allows, and at 1.0 Vpp on OUT the current
 through the boost's output peaks at 16.0 nA against the 20 nA that defines
